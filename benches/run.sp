@@ -1,0 +1,32 @@
+ramp run: reset, range search and one pass at index 40, fraction 5
+* ==============================================================================
+* run.sp    whole circuit through reset, search and one pass
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Host settings
+* ------------------------------------------------------------------------------
+* One-pass mode at index 40 (101000) and fraction 5 (101), so the fill wraps
+* past unit 63.
+.param mode_b1=1 mode_b0=0
+.param index_b5=1 index_b4=0 index_b3=1 index_b2=0 index_b1=0 index_b0=0
+.param fraction_b2=1 fraction_b1=0 fraction_b0=1
+.param vrefn=0.3 vref=1.0
+.param t_release=277n
+
+.include $ROOT/blocks/ramp_array.spice
+.include $ROOT/blocks/ramp_shift_register.spice
+.include $ROOT/blocks/ramp_top.spice
+.include $ROOT/benches/ramp_host.inc
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+* Reset release 277 ns, search from 300 ns to 1.9 us, pass from 1.9 us, last
+* level sampled at 5.2 us.
+* KLU and a 2 ns step ceiling: a 0.2 ns ceiling took over an hour of CPU for
+* the run. Edges still get short steps from their breakpoints.
+.option klu
+.tran 0.2n 5.26u 0 2n
+
+.end

@@ -1,0 +1,30 @@
+ramp trim: reset and range search
+* ==============================================================================
+* trim.sp    whole circuit through reset and the range search
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Host settings
+* ------------------------------------------------------------------------------
+* Range-only mode, so the controller stops after the search.
+.param mode_b1=1 mode_b0=1
+.param index_b5=0 index_b4=0 index_b3=0 index_b2=0 index_b1=0 index_b0=0
+.param fraction_b2=0 fraction_b1=0 fraction_b0=0
+.param vrefn=0.3 vref=1.0
+.param t_release=277n
+
+.include $ROOT/blocks/ramp_array.spice
+.include $ROOT/blocks/ramp_shift_register.spice
+.include $ROOT/blocks/ramp_top.spice
+.include $ROOT/benches/ramp_host.inc
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+* Reset release 277 ns, search from 300 ns, code valid at 1.9 us.
+* KLU and a 2 ns step ceiling: a 0.2 ns ceiling took over an hour of CPU for
+* the run. Edges still get short steps from their breakpoints.
+.option klu
+.tran 0.2n 1.96u 0 2n
+
+.end
