@@ -59,7 +59,8 @@ vcode  code  0     pwl(0n 0 400n 0 400.1n 1 480n 1 480.1n 2 560n 2 560.1n 3 640n
 + 4080n 46 4080.1n 47 4160n 47 4160.1n 48 4240n 48 4240.1n 49 4320n 49 4320.1n 50 4400n 50
 + 4400.1n 51 4480n 51 4480.1n 52 4560n 52 4560.1n 53 4640n 53 4640.1n 54 4720n 54 4720.1n 55
 + 4800n 55 4800.1n 56 4880n 56 4880.1n 57 4960n 57 4960.1n 58 5040n 58 5040.1n 59 5120n 59
-+ 5120.1n 60 5200n 60 5200.1n 61 5280n 61 5280.1n 62 5360n 62 5360.1n 63 5440n 63 5440.1n 64)
++ 5120.1n 60 5200n 60 5200.1n 61 5280n 61 5280.1n 62 5360n 62 5360.1n 63 5440n 63 5440.1n 64
++ 5520n 64)
 vindex index 0     0
 
 * ------------------------------------------------------------------------------
@@ -277,7 +278,7 @@ set fs_max = 0
 * ------------------------------------------------------------------------------
 foreach index 0 17 40 63
   alter vindex $index
-  tran 1n 5520n 0 20n
+  tran 1n 5540n 0 20n
   let vd = v(outp) - v(outn)
   let level = vector(65)
   let k = 0

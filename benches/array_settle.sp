@@ -55,47 +55,76 @@ xcmp   outp  outn  refp  refn  sample strobe enable cmp_out vdda 0 ramp_comparat
 * ------------------------------------------------------------------------------
 * Code sequence
 * ------------------------------------------------------------------------------
-* All on from the supply ramp, the full-scale step to all off at 500 ns with two
-* cycles to settle, then one step each 50 ns, read 20 ns after each edge. A
-* quasi-static copy of the ramp follows from 3900 ns and gives the settled
-* levels, because operating points under the hsa compatibility mode fall back
-* to gmin stepping. There each level is held 80 ns and read just before the
-* next edge. Every read time is a point of the sequence, so the simulator
-* lands on it.
-vcode  code  0     pwl(0n 64 500n 64 500.1n 0 570n 0 600n 0 600.1n 1 620n 1 650n 1 650.1n 2 670n 2
-+ 700n 2 700.1n 3 720n 3 750n 3 750.1n 4 770n 4 800n 4 800.1n 5 820n 5 850n 5 850.1n 6 870n 6
-+ 900n 6 900.1n 7 920n 7 950n 7 950.1n 8 970n 8 1000n 8 1000.1n 9 1020n 9 1050n 9 1050.1n 10
-+ 1070n 10 1100n 10 1100.1n 11 1120n 11 1150n 11 1150.1n 12 1170n 12 1200n 12 1200.1n 13 1220n 13
-+ 1250n 13 1250.1n 14 1270n 14 1300n 14 1300.1n 15 1320n 15 1350n 15 1350.1n 16 1370n 16 1400n 16
-+ 1400.1n 17 1420n 17 1450n 17 1450.1n 18 1470n 18 1500n 18 1500.1n 19 1520n 19 1550n 19 1550.1n 20
-+ 1570n 20 1600n 20 1600.1n 21 1620n 21 1650n 21 1650.1n 22 1670n 22 1700n 22 1700.1n 23 1720n 23
-+ 1750n 23 1750.1n 24 1770n 24 1800n 24 1800.1n 25 1820n 25 1850n 25 1850.1n 26 1870n 26 1900n 26
-+ 1900.1n 27 1920n 27 1950n 27 1950.1n 28 1970n 28 2000n 28 2000.1n 29 2020n 29 2050n 29 2050.1n 30
-+ 2070n 30 2100n 30 2100.1n 31 2120n 31 2150n 31 2150.1n 32 2170n 32 2200n 32 2200.1n 33 2220n 33
-+ 2250n 33 2250.1n 34 2270n 34 2300n 34 2300.1n 35 2320n 35 2350n 35 2350.1n 36 2370n 36 2400n 36
-+ 2400.1n 37 2420n 37 2450n 37 2450.1n 38 2470n 38 2500n 38 2500.1n 39 2520n 39 2550n 39 2550.1n 40
-+ 2570n 40 2600n 40 2600.1n 41 2620n 41 2650n 41 2650.1n 42 2670n 42 2700n 42 2700.1n 43 2720n 43
-+ 2750n 43 2750.1n 44 2770n 44 2800n 44 2800.1n 45 2820n 45 2850n 45 2850.1n 46 2870n 46 2900n 46
-+ 2900.1n 47 2920n 47 2950n 47 2950.1n 48 2970n 48 3000n 48 3000.1n 49 3020n 49 3050n 49 3050.1n 50
-+ 3070n 50 3100n 50 3100.1n 51 3120n 51 3150n 51 3150.1n 52 3170n 52 3200n 52 3200.1n 53 3220n 53
-+ 3250n 53 3250.1n 54 3270n 54 3300n 54 3300.1n 55 3320n 55 3350n 55 3350.1n 56 3370n 56 3400n 56
-+ 3400.1n 57 3420n 57 3450n 57 3450.1n 58 3470n 58 3500n 58 3500.1n 59 3520n 59 3550n 59 3550.1n 60
-+ 3570n 60 3600n 60 3600.1n 61 3620n 61 3650n 61 3650.1n 62 3670n 62 3700n 62 3700.1n 63 3720n 63
-+ 3750n 63 3750.1n 64 3770n 64 3900n 64 3900.1n 0 4100n 0 4100.1n 1 4180n 1 4180.1n 2 4260n 2
-+ 4260.1n 3 4340n 3 4340.1n 4 4420n 4 4420.1n 5 4500n 5 4500.1n 6 4580n 6 4580.1n 7 4660n 7
-+ 4660.1n 8 4740n 8 4740.1n 9 4820n 9 4820.1n 10 4900n 10 4900.1n 11 4980n 11 4980.1n 12 5060n 12
-+ 5060.1n 13 5140n 13 5140.1n 14 5220n 14 5220.1n 15 5300n 15 5300.1n 16 5380n 16 5380.1n 17
-+ 5460n 17 5460.1n 18 5540n 18 5540.1n 19 5620n 19 5620.1n 20 5700n 20 5700.1n 21 5780n 21
-+ 5780.1n 22 5860n 22 5860.1n 23 5940n 23 5940.1n 24 6020n 24 6020.1n 25 6100n 25 6100.1n 26
-+ 6180n 26 6180.1n 27 6260n 27 6260.1n 28 6340n 28 6340.1n 29 6420n 29 6420.1n 30 6500n 30
-+ 6500.1n 31 6580n 31 6580.1n 32 6660n 32 6660.1n 33 6740n 33 6740.1n 34 6820n 34 6820.1n 35
-+ 6900n 35 6900.1n 36 6980n 36 6980.1n 37 7060n 37 7060.1n 38 7140n 38 7140.1n 39 7220n 39
-+ 7220.1n 40 7300n 40 7300.1n 41 7380n 41 7380.1n 42 7460n 42 7460.1n 43 7540n 43 7540.1n 44
-+ 7620n 44 7620.1n 45 7700n 45 7700.1n 46 7780n 46 7780.1n 47 7860n 47 7860.1n 48 7940n 48
-+ 7940.1n 49 8020n 49 8020.1n 50 8100n 50 8100.1n 51 8180n 51 8180.1n 52 8260n 52 8260.1n 53
-+ 8340n 53 8340.1n 54 8420n 54 8420.1n 55 8500n 55 8500.1n 56 8580n 56 8580.1n 57 8660n 57
-+ 8660.1n 58 8740n 58 8740.1n 59 8820n 59 8820.1n 60 8900n 60 8900.1n 61 8980n 61 8980.1n 62
-+ 9060n 62 9060.1n 63 9140n 63)
+* All on from the supply ramp, the full-scale step to all off at start with two
+* periods to settle, then one step a period. Every read time is a point of the
+* sequence, so the simulator lands on it.
+.param start=500n period=50n edge=100p settle=20n
+vcode  code  0     pwl(0 64 {start} 64 {start+edge} 0 {start+period+settle} 0
++ {start+2*period} 0 {start+2*period+edge} 1 {start+2*period+settle} 1
++ {start+3*period} 1 {start+3*period+edge} 2 {start+3*period+settle} 2
++ {start+4*period} 2 {start+4*period+edge} 3 {start+4*period+settle} 3
++ {start+5*period} 3 {start+5*period+edge} 4 {start+5*period+settle} 4
++ {start+6*period} 4 {start+6*period+edge} 5 {start+6*period+settle} 5
++ {start+7*period} 5 {start+7*period+edge} 6 {start+7*period+settle} 6
++ {start+8*period} 6 {start+8*period+edge} 7 {start+8*period+settle} 7
++ {start+9*period} 7 {start+9*period+edge} 8 {start+9*period+settle} 8
++ {start+10*period} 8 {start+10*period+edge} 9 {start+10*period+settle} 9
++ {start+11*period} 9 {start+11*period+edge} 10 {start+11*period+settle} 10
++ {start+12*period} 10 {start+12*period+edge} 11 {start+12*period+settle} 11
++ {start+13*period} 11 {start+13*period+edge} 12 {start+13*period+settle} 12
++ {start+14*period} 12 {start+14*period+edge} 13 {start+14*period+settle} 13
++ {start+15*period} 13 {start+15*period+edge} 14 {start+15*period+settle} 14
++ {start+16*period} 14 {start+16*period+edge} 15 {start+16*period+settle} 15
++ {start+17*period} 15 {start+17*period+edge} 16 {start+17*period+settle} 16
++ {start+18*period} 16 {start+18*period+edge} 17 {start+18*period+settle} 17
++ {start+19*period} 17 {start+19*period+edge} 18 {start+19*period+settle} 18
++ {start+20*period} 18 {start+20*period+edge} 19 {start+20*period+settle} 19
++ {start+21*period} 19 {start+21*period+edge} 20 {start+21*period+settle} 20
++ {start+22*period} 20 {start+22*period+edge} 21 {start+22*period+settle} 21
++ {start+23*period} 21 {start+23*period+edge} 22 {start+23*period+settle} 22
++ {start+24*period} 22 {start+24*period+edge} 23 {start+24*period+settle} 23
++ {start+25*period} 23 {start+25*period+edge} 24 {start+25*period+settle} 24
++ {start+26*period} 24 {start+26*period+edge} 25 {start+26*period+settle} 25
++ {start+27*period} 25 {start+27*period+edge} 26 {start+27*period+settle} 26
++ {start+28*period} 26 {start+28*period+edge} 27 {start+28*period+settle} 27
++ {start+29*period} 27 {start+29*period+edge} 28 {start+29*period+settle} 28
++ {start+30*period} 28 {start+30*period+edge} 29 {start+30*period+settle} 29
++ {start+31*period} 29 {start+31*period+edge} 30 {start+31*period+settle} 30
++ {start+32*period} 30 {start+32*period+edge} 31 {start+32*period+settle} 31
++ {start+33*period} 31 {start+33*period+edge} 32 {start+33*period+settle} 32
++ {start+34*period} 32 {start+34*period+edge} 33 {start+34*period+settle} 33
++ {start+35*period} 33 {start+35*period+edge} 34 {start+35*period+settle} 34
++ {start+36*period} 34 {start+36*period+edge} 35 {start+36*period+settle} 35
++ {start+37*period} 35 {start+37*period+edge} 36 {start+37*period+settle} 36
++ {start+38*period} 36 {start+38*period+edge} 37 {start+38*period+settle} 37
++ {start+39*period} 37 {start+39*period+edge} 38 {start+39*period+settle} 38
++ {start+40*period} 38 {start+40*period+edge} 39 {start+40*period+settle} 39
++ {start+41*period} 39 {start+41*period+edge} 40 {start+41*period+settle} 40
++ {start+42*period} 40 {start+42*period+edge} 41 {start+42*period+settle} 41
++ {start+43*period} 41 {start+43*period+edge} 42 {start+43*period+settle} 42
++ {start+44*period} 42 {start+44*period+edge} 43 {start+44*period+settle} 43
++ {start+45*period} 43 {start+45*period+edge} 44 {start+45*period+settle} 44
++ {start+46*period} 44 {start+46*period+edge} 45 {start+46*period+settle} 45
++ {start+47*period} 45 {start+47*period+edge} 46 {start+47*period+settle} 46
++ {start+48*period} 46 {start+48*period+edge} 47 {start+48*period+settle} 47
++ {start+49*period} 47 {start+49*period+edge} 48 {start+49*period+settle} 48
++ {start+50*period} 48 {start+50*period+edge} 49 {start+50*period+settle} 49
++ {start+51*period} 49 {start+51*period+edge} 50 {start+51*period+settle} 50
++ {start+52*period} 50 {start+52*period+edge} 51 {start+52*period+settle} 51
++ {start+53*period} 51 {start+53*period+edge} 52 {start+53*period+settle} 52
++ {start+54*period} 52 {start+54*period+edge} 53 {start+54*period+settle} 53
++ {start+55*period} 53 {start+55*period+edge} 54 {start+55*period+settle} 54
++ {start+56*period} 54 {start+56*period+edge} 55 {start+56*period+settle} 55
++ {start+57*period} 55 {start+57*period+edge} 56 {start+57*period+settle} 56
++ {start+58*period} 56 {start+58*period+edge} 57 {start+58*period+settle} 57
++ {start+59*period} 57 {start+59*period+edge} 58 {start+59*period+settle} 58
++ {start+60*period} 58 {start+60*period+edge} 59 {start+60*period+settle} 59
++ {start+61*period} 59 {start+61*period+edge} 60 {start+61*period+settle} 60
++ {start+62*period} 60 {start+62*period+edge} 61 {start+62*period+settle} 61
++ {start+63*period} 61 {start+63*period+edge} 62 {start+63*period+settle} 62
++ {start+64*period} 62 {start+64*period+edge} 63 {start+64*period+settle} 63
++ {start+65*period} 63 {start+65*period+edge} 64 {start+65*period+settle} 64
++ {start+66*period} 64)
 
 * ------------------------------------------------------------------------------
 * Cell drivers
@@ -303,15 +332,15 @@ xdn63   on63   sel63  0     0     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.
 set noaskquit
 
 * ------------------------------------------------------------------------------
-* Ramp and settled levels
+* Ramp at 20 MHz
 * ------------------------------------------------------------------------------
-tran 1n 9140n 0 20n
+* Keep the 1 ns step limit. Against a run with 0.5 ns, a 2 ns limit read the
+* worst error 0.0045 LSB low and 5 ns lost its sign (tt_1v80_27C, schematic).
+tran 0.1n 3820n 0 1n
 let vd = v(outp) - v(outn)
 meas tran supply_v find v(vddb) at=499n
 meas tran bias_a avg i(vddb) from=300n to=499n
 meas tran array_a avg i(vdda) from=300n to=499n
-meas tran hold_v find vd at=500n
-
 let ramp = vector(65)
 let k = 0
 while k < 65
@@ -322,29 +351,39 @@ while k < 65
   let k = k + 1
 end
 
+* ------------------------------------------------------------------------------
+* Settled levels
+* ------------------------------------------------------------------------------
+* The ramp runs again with an 80 ns period and each level is read just before
+* the next edge, because operating points under the hsa compatibility mode fall
+* back to gmin stepping. A 160 ns period moved settle_error_lsb by 4e-4 LSB at
+* tt_1v80_27C (schematic).
+alterparam period=80n
+reset
+tran 1n 5800n 0 20n
+let vd = v(outp) - v(outn)
+meas tran hold_v find vd at=500n
 let settled = vector(65)
 let k = 0
-while k < 64
-  let when = 4100e-9 + 80e-9 * k
+while k < 65
+  let when = 660e-9 + 80e-9 * k
   meas tran level_v find vd at=$&when
   let settled[k] = level_v
   let level_v = 1000
   let k = k + 1
 end
-meas tran level_v find vd at=3900n
-let settled[64] = level_v
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 let fs = settled[64] - settled[0]
 let lsb = fs / 64
-let error = abs(ramp - settled) / lsb
+let error = abs(tran1.ramp - settled) / lsb
 let settle_error = maximum(error)
 let full_scale_error = error[0]
 let hold_error = abs(hold_v - settled[64]) / lsb
-let bias_power = (-bias_a + 10e-6) * supply_v * 1e3
-let array_current = -array_a * 1e6
+let bias_power = (-tran1.bias_a + 10e-6) * tran1.supply_v * 1e3
+let array_current = -tran1.array_a * 1e6
 echo "full_scale_v = $&fs"
 echo "array_current_ua = $&array_current"
 echo "bias_power_mw = $&bias_power"

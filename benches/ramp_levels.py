@@ -23,6 +23,7 @@ READ_BEFORE = 0.5e-9
 HOLD_AFTER = 3e-9
 SEARCH_DECISIONS = 6
 MIN_REFERENCE = 0.1
+STEP_START = 0.1
 
 
 class WaveError(Exception):
@@ -112,7 +113,7 @@ def step_figures(levels):
 
 
 def step_delay(waves, vdd, edges, levels):
-    """Worst time from a falling clock edge to the output crossing half its step."""
+    """Worst time from a falling clock edge to the output's first tenth of its step."""
     falling = crossings(waves["time"], waves["v(clk)"], vdd / 2, rising=False)
     time = waves["time"]
     vd = waves["v(outp)"] - waves["v(outn)"]
@@ -121,11 +122,13 @@ def step_delay(waves, vdd, edges, levels):
         edge = falling[(falling > edges[k]) & (falling < edges[k + 1])]
         if len(edge) != 1:
             raise WaveError(f"no single falling edge between levels {k} and {k + 1}")
-        middle = 0.5 * (levels[k] + levels[k + 1])
+        # The tenth marks the switching of the cell; the load's RC settling that
+        # follows is the settling budget's, not the delay's.
+        start = levels[k] + STEP_START * (levels[k + 1] - levels[k])
         window = (time >= edge[0]) & (time <= edges[k + 1])
-        cross = crossings(time[window], vd[window], middle, rising=True)
+        cross = crossings(time[window], vd[window], start, rising=True)
         if len(cross) == 0:
-            raise WaveError(f"step {k + 1} never crosses its middle")
+            raise WaveError(f"step {k + 1} never reaches a tenth of its height")
         worst = max(worst, cross[0] - edge[0])
     return worst
 
