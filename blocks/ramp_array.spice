@@ -12,8 +12,8 @@
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-xrlp   vdd   outp  vss   sky130_fd_pr__res_high_po_1p41  l=20.5
-xrln   vdd   outn  vss   sky130_fd_pr__res_high_po_1p41  l=20.5
+xrlp   vdd   outp  vss   sky130_fd_pr__res_high_po_1p41  l=20.5  ; 5 kOhm, 1.41 um wide for matching
+xrln   vdd   outn  vss   sky130_fd_pr__res_high_po_1p41  l=20.5  ; 5 kOhm, 1.41 um wide for matching
 
 * ------------------------------------------------------------------------------
 * Unit cells
@@ -132,10 +132,10 @@ xd35   vss   ramp_dummy
 * Estimated wiring
 * ------------------------------------------------------------------------------
 * estimated wire loads until the array is drawn
-cw_outp  outp  vss  50f
-cw_outn  outn  vss  50f
-cw_vbn   vbn   vss  40f
-cw_vbc   vbc   vss  40f
+cw_outp  outp  vss  50f  ; estimated output wire
+cw_outn  outn  vss  50f  ; estimated output wire
+cw_vbn   vbn   vss  40f  ; estimated bias line wire
+cw_vbc   vbc   vss  40f  ; estimated bias line wire
 
 .ends ramp_array
 
@@ -143,8 +143,8 @@ cw_vbc   vbc   vss  40f
 * Dummy site
 * ------------------------------------------------------------------------------
 .subckt ramp_dummy vss
-xmsn   vss   vss   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmsp   vss   vss   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmc    vss   vss   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms    vss   vss   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xmsn   vss   vss   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; copy of unit switch
+xmsp   vss   vss   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; copy of unit switch
+xmc    vss   vss   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; copy of unit cascode
+xms    vss   vss   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; copy of unit source
 .ends ramp_dummy

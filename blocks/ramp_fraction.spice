@@ -7,49 +7,49 @@
 * ------------------------------------------------------------------------------
 * Half cell (f2)
 * ------------------------------------------------------------------------------
-xmpi2  fb2   f2    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-xmni2  fb2   f2    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmpd2  fd2   fb2   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-xmnd2  fd2   fb2   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmsn2  outn  fd2   cs2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmsp2  outp  fb2   cs2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmc2   cs2   vbc   x2    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xmpi2  fb2   f2    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; same as unit input inverter
+xmni2  fb2   f2    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
+xmpd2  fd2   fb2   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; fast rise, as in unit
+xmnd2  fd2   fb2   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; long l for slow fall
+xmsn2  outn  fd2   cs2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
+xmsp2  outp  fb2   cs2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
+xmc2   cs2   vbc   x2    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit cascode
 * two unit sources in series make one of twice the length
-xms2a  x2    vbn   s2a   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms2b  s2a   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xms2a  x2    vbn   s2a   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, two in series
+xms2b  s2a   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, two in series
 
 * ------------------------------------------------------------------------------
 * Quarter cell (f1)
 * ------------------------------------------------------------------------------
-xmpi1  fb1   f1    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-xmni1  fb1   f1    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmpd1  fd1   fb1   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-xmnd1  fd1   fb1   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmsn1  outn  fd1   cs1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmsp1  outp  fb1   cs1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmc1   cs1   vbc   x1    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms1a  x1    vbn   s1a   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms1b  s1a   vbn   s1b   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms1c  s1b   vbn   s1c   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms1d  s1c   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xmpi1  fb1   f1    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; same as unit input inverter
+xmni1  fb1   f1    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
+xmpd1  fd1   fb1   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; fast rise, as in unit
+xmnd1  fd1   fb1   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; long l for slow fall
+xmsn1  outn  fd1   cs1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
+xmsp1  outp  fb1   cs1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
+xmc1   cs1   vbc   x1    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit cascode
+xms1a  x1    vbn   s1a   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, four in series
+xms1b  s1a   vbn   s1b   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, four in series
+xms1c  s1b   vbn   s1c   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, four in series
+xms1d  s1c   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, four in series
 
 * ------------------------------------------------------------------------------
 * Eighth cell (f0)
 * ------------------------------------------------------------------------------
-xmpi0  fb0   f0    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-xmni0  fb0   f0    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmpd0  fd0   fb0   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-xmnd0  fd0   fb0   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmsn0  outn  fd0   cs0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmsp0  outp  fb0   cs0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xmc0   cs0   vbc   x0    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms0a  x0    vbn   s0a   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms0b  s0a   vbn   s0b   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms0c  s0b   vbn   s0c   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms0d  s0c   vbn   s0d   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms0e  s0d   vbn   s0e   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms0f  s0e   vbn   s0f   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms0g  s0f   vbn   s0g   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xms0h  s0g   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xmpi0  fb0   f0    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; same as unit input inverter
+xmni0  fb0   f0    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
+xmpd0  fd0   fb0   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; fast rise, as in unit
+xmnd0  fd0   fb0   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; long l for slow fall
+xmsn0  outn  fd0   cs0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
+xmsp0  outp  fb0   cs0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
+xmc0   cs0   vbc   x0    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit cascode
+xms0a  x0    vbn   s0a   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
+xms0b  s0a   vbn   s0b   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
+xms0c  s0b   vbn   s0c   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
+xms0d  s0c   vbn   s0d   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
+xms0e  s0d   vbn   s0e   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
+xms0f  s0e   vbn   s0f   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
+xms0g  s0f   vbn   s0g   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
+xms0h  s0g   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
 
 .ends ramp_fraction

@@ -16,148 +16,148 @@
 * ------------------------------------------------------------------------------
 * Reset and preset lines
 * ------------------------------------------------------------------------------
-xmn_rst1      rstb      rst       vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_rst1      rstb      rst       vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_rst2      rst_line  rstb      vss vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xmp_rst2      rst_line  rstb      vdd vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xmn_pre1      preb      pre       vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_pre1      preb      pre       vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_pre2      pre_mid   preb      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_pre2      pre_mid   preb      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_pre3      preb_line pre_mid   vss vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-xmp_pre3      preb_line pre_mid   vdd vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xmn_rst1      rstb      rst       vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum input inverter
+xmp_rst1      rstb      rst       vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_rst2      rst_line  rstb      vss vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  ; drives 80 fF line, 64 units
+xmp_rst2      rst_line  rstb      vdd vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  ; drives 80 fF line, 64 units
+xmn_pre1      preb      pre       vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum input inverter
+xmp_pre1      preb      pre       vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_pre2      pre_mid   preb      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; small stage, restores polarity
+xmp_pre2      pre_mid   preb      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; small stage, restores polarity
+xmn_pre3      preb_line pre_mid   vss vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  ; drives 80 fF line, 64 units
+xmp_pre3      preb_line pre_mid   vdd vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  ; drives 80 fF line, 64 units
 
 * ------------------------------------------------------------------------------
 * Inject inputs
 * ------------------------------------------------------------------------------
-xmn_inj0      injb0     inj0      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj0      injb0     inj0      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj1      injb1     inj1      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj1      injb1     inj1      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj2      injb2     inj2      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj2      injb2     inj2      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj3      injb3     inj3      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj3      injb3     inj3      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj4      injb4     inj4      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj4      injb4     inj4      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj5      injb5     inj5      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj5      injb5     inj5      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj6      injb6     inj6      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj6      injb6     inj6      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj7      injb7     inj7      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj7      injb7     inj7      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj8      injb8     inj8      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj8      injb8     inj8      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj9      injb9     inj9      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj9      injb9     inj9      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj10     injb10    inj10     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj10     injb10    inj10     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj11     injb11    inj11     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj11     injb11    inj11     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj12     injb12    inj12     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj12     injb12    inj12     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj13     injb13    inj13     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj13     injb13    inj13     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj14     injb14    inj14     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj14     injb14    inj14     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj15     injb15    inj15     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj15     injb15    inj15     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj16     injb16    inj16     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj16     injb16    inj16     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj17     injb17    inj17     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj17     injb17    inj17     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj18     injb18    inj18     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj18     injb18    inj18     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj19     injb19    inj19     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj19     injb19    inj19     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj20     injb20    inj20     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj20     injb20    inj20     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj21     injb21    inj21     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj21     injb21    inj21     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj22     injb22    inj22     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj22     injb22    inj22     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj23     injb23    inj23     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj23     injb23    inj23     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj24     injb24    inj24     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj24     injb24    inj24     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj25     injb25    inj25     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj25     injb25    inj25     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj26     injb26    inj26     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj26     injb26    inj26     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj27     injb27    inj27     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj27     injb27    inj27     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj28     injb28    inj28     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj28     injb28    inj28     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj29     injb29    inj29     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj29     injb29    inj29     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj30     injb30    inj30     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj30     injb30    inj30     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj31     injb31    inj31     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj31     injb31    inj31     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj32     injb32    inj32     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj32     injb32    inj32     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj33     injb33    inj33     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj33     injb33    inj33     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj34     injb34    inj34     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj34     injb34    inj34     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj35     injb35    inj35     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj35     injb35    inj35     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj36     injb36    inj36     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj36     injb36    inj36     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj37     injb37    inj37     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj37     injb37    inj37     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj38     injb38    inj38     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj38     injb38    inj38     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj39     injb39    inj39     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj39     injb39    inj39     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj40     injb40    inj40     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj40     injb40    inj40     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj41     injb41    inj41     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj41     injb41    inj41     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj42     injb42    inj42     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj42     injb42    inj42     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj43     injb43    inj43     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj43     injb43    inj43     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj44     injb44    inj44     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj44     injb44    inj44     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj45     injb45    inj45     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj45     injb45    inj45     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj46     injb46    inj46     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj46     injb46    inj46     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj47     injb47    inj47     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj47     injb47    inj47     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj48     injb48    inj48     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj48     injb48    inj48     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj49     injb49    inj49     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj49     injb49    inj49     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj50     injb50    inj50     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj50     injb50    inj50     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj51     injb51    inj51     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj51     injb51    inj51     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj52     injb52    inj52     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj52     injb52    inj52     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj53     injb53    inj53     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj53     injb53    inj53     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj54     injb54    inj54     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj54     injb54    inj54     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj55     injb55    inj55     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj55     injb55    inj55     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj56     injb56    inj56     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj56     injb56    inj56     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj57     injb57    inj57     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj57     injb57    inj57     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj58     injb58    inj58     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj58     injb58    inj58     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj59     injb59    inj59     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj59     injb59    inj59     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj60     injb60    inj60     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj60     injb60    inj60     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj61     injb61    inj61     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj61     injb61    inj61     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj62     injb62    inj62     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj62     injb62    inj62     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn_inj63     injb63    inj63     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_inj63     injb63    inj63     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmn_inj0      injb0     inj0      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj0      injb0     inj0      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj1      injb1     inj1      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj1      injb1     inj1      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj2      injb2     inj2      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj2      injb2     inj2      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj3      injb3     inj3      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj3      injb3     inj3      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj4      injb4     inj4      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj4      injb4     inj4      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj5      injb5     inj5      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj5      injb5     inj5      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj6      injb6     inj6      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj6      injb6     inj6      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj7      injb7     inj7      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj7      injb7     inj7      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj8      injb8     inj8      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj8      injb8     inj8      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj9      injb9     inj9      vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj9      injb9     inj9      vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj10     injb10    inj10     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj10     injb10    inj10     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj11     injb11    inj11     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj11     injb11    inj11     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj12     injb12    inj12     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj12     injb12    inj12     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj13     injb13    inj13     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj13     injb13    inj13     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj14     injb14    inj14     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj14     injb14    inj14     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj15     injb15    inj15     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj15     injb15    inj15     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj16     injb16    inj16     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj16     injb16    inj16     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj17     injb17    inj17     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj17     injb17    inj17     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj18     injb18    inj18     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj18     injb18    inj18     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj19     injb19    inj19     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj19     injb19    inj19     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj20     injb20    inj20     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj20     injb20    inj20     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj21     injb21    inj21     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj21     injb21    inj21     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj22     injb22    inj22     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj22     injb22    inj22     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj23     injb23    inj23     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj23     injb23    inj23     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj24     injb24    inj24     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj24     injb24    inj24     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj25     injb25    inj25     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj25     injb25    inj25     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj26     injb26    inj26     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj26     injb26    inj26     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj27     injb27    inj27     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj27     injb27    inj27     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj28     injb28    inj28     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj28     injb28    inj28     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj29     injb29    inj29     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj29     injb29    inj29     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj30     injb30    inj30     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj30     injb30    inj30     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj31     injb31    inj31     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj31     injb31    inj31     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj32     injb32    inj32     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj32     injb32    inj32     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj33     injb33    inj33     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj33     injb33    inj33     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj34     injb34    inj34     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj34     injb34    inj34     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj35     injb35    inj35     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj35     injb35    inj35     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj36     injb36    inj36     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj36     injb36    inj36     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj37     injb37    inj37     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj37     injb37    inj37     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj38     injb38    inj38     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj38     injb38    inj38     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj39     injb39    inj39     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj39     injb39    inj39     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj40     injb40    inj40     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj40     injb40    inj40     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj41     injb41    inj41     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj41     injb41    inj41     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj42     injb42    inj42     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj42     injb42    inj42     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj43     injb43    inj43     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj43     injb43    inj43     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj44     injb44    inj44     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj44     injb44    inj44     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj45     injb45    inj45     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj45     injb45    inj45     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj46     injb46    inj46     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj46     injb46    inj46     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj47     injb47    inj47     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj47     injb47    inj47     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj48     injb48    inj48     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj48     injb48    inj48     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj49     injb49    inj49     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj49     injb49    inj49     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj50     injb50    inj50     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj50     injb50    inj50     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj51     injb51    inj51     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj51     injb51    inj51     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj52     injb52    inj52     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj52     injb52    inj52     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj53     injb53    inj53     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj53     injb53    inj53     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj54     injb54    inj54     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj54     injb54    inj54     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj55     injb55    inj55     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj55     injb55    inj55     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj56     injb56    inj56     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj56     injb56    inj56     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj57     injb57    inj57     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj57     injb57    inj57     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj58     injb58    inj58     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj58     injb58    inj58     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj59     injb59    inj59     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj59     injb59    inj59     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj60     injb60    inj60     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj60     injb60    inj60     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj61     injb61    inj61     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj61     injb61    inj61     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj62     injb62    inj62     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj62     injb62    inj62     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
+xmn_inj63     injb63    inj63     vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, one unit gate pair
+xmp_inj63     injb63    inj63     vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; 2x nfet width, balanced edges
 
 * ------------------------------------------------------------------------------
 * Ring
@@ -235,75 +235,75 @@ xunit63  q63  qb63  qb62  injb63  rst_line preb_line ph1 ph1b ph2 ph2b vdd vss r
 * ------------------------------------------------------------------------------
 * Estimated wire loads until the ring is drawn, q lines included up to the
 * unit cells' input inverters
-cw_ph1        ph1        vss  80f
-cw_ph1b       ph1b       vss  80f
-cw_ph2        ph2        vss  80f
-cw_ph2b       ph2b       vss  80f
-cw_rst_line   rst_line   vss  80f
-cw_preb_line  preb_line  vss  80f
-cw_q0        q0        vss  15f
-cw_q1        q1        vss  15f
-cw_q2        q2        vss  15f
-cw_q3        q3        vss  15f
-cw_q4        q4        vss  15f
-cw_q5        q5        vss  15f
-cw_q6        q6        vss  15f
-cw_q7        q7        vss  15f
-cw_q8        q8        vss  15f
-cw_q9        q9        vss  15f
-cw_q10       q10       vss  15f
-cw_q11       q11       vss  15f
-cw_q12       q12       vss  15f
-cw_q13       q13       vss  15f
-cw_q14       q14       vss  15f
-cw_q15       q15       vss  15f
-cw_q16       q16       vss  15f
-cw_q17       q17       vss  15f
-cw_q18       q18       vss  15f
-cw_q19       q19       vss  15f
-cw_q20       q20       vss  15f
-cw_q21       q21       vss  15f
-cw_q22       q22       vss  15f
-cw_q23       q23       vss  15f
-cw_q24       q24       vss  15f
-cw_q25       q25       vss  15f
-cw_q26       q26       vss  15f
-cw_q27       q27       vss  15f
-cw_q28       q28       vss  15f
-cw_q29       q29       vss  15f
-cw_q30       q30       vss  15f
-cw_q31       q31       vss  15f
-cw_q32       q32       vss  15f
-cw_q33       q33       vss  15f
-cw_q34       q34       vss  15f
-cw_q35       q35       vss  15f
-cw_q36       q36       vss  15f
-cw_q37       q37       vss  15f
-cw_q38       q38       vss  15f
-cw_q39       q39       vss  15f
-cw_q40       q40       vss  15f
-cw_q41       q41       vss  15f
-cw_q42       q42       vss  15f
-cw_q43       q43       vss  15f
-cw_q44       q44       vss  15f
-cw_q45       q45       vss  15f
-cw_q46       q46       vss  15f
-cw_q47       q47       vss  15f
-cw_q48       q48       vss  15f
-cw_q49       q49       vss  15f
-cw_q50       q50       vss  15f
-cw_q51       q51       vss  15f
-cw_q52       q52       vss  15f
-cw_q53       q53       vss  15f
-cw_q54       q54       vss  15f
-cw_q55       q55       vss  15f
-cw_q56       q56       vss  15f
-cw_q57       q57       vss  15f
-cw_q58       q58       vss  15f
-cw_q59       q59       vss  15f
-cw_q60       q60       vss  15f
-cw_q61       q61       vss  15f
-cw_q62       q62       vss  15f
-cw_q63       q63       vss  15f
+cw_ph1        ph1        vss  80f  ; estimated phase line wire
+cw_ph1b       ph1b       vss  80f  ; estimated phase line wire
+cw_ph2        ph2        vss  80f  ; estimated phase line wire
+cw_ph2b       ph2b       vss  80f  ; estimated phase line wire
+cw_rst_line   rst_line   vss  80f  ; estimated reset line wire
+cw_preb_line  preb_line  vss  80f  ; estimated preset line wire
+cw_q0        q0        vss  15f    ; estimated q wire to cell
+cw_q1        q1        vss  15f    ; estimated q wire to cell
+cw_q2        q2        vss  15f    ; estimated q wire to cell
+cw_q3        q3        vss  15f    ; estimated q wire to cell
+cw_q4        q4        vss  15f    ; estimated q wire to cell
+cw_q5        q5        vss  15f    ; estimated q wire to cell
+cw_q6        q6        vss  15f    ; estimated q wire to cell
+cw_q7        q7        vss  15f    ; estimated q wire to cell
+cw_q8        q8        vss  15f    ; estimated q wire to cell
+cw_q9        q9        vss  15f    ; estimated q wire to cell
+cw_q10       q10       vss  15f    ; estimated q wire to cell
+cw_q11       q11       vss  15f    ; estimated q wire to cell
+cw_q12       q12       vss  15f    ; estimated q wire to cell
+cw_q13       q13       vss  15f    ; estimated q wire to cell
+cw_q14       q14       vss  15f    ; estimated q wire to cell
+cw_q15       q15       vss  15f    ; estimated q wire to cell
+cw_q16       q16       vss  15f    ; estimated q wire to cell
+cw_q17       q17       vss  15f    ; estimated q wire to cell
+cw_q18       q18       vss  15f    ; estimated q wire to cell
+cw_q19       q19       vss  15f    ; estimated q wire to cell
+cw_q20       q20       vss  15f    ; estimated q wire to cell
+cw_q21       q21       vss  15f    ; estimated q wire to cell
+cw_q22       q22       vss  15f    ; estimated q wire to cell
+cw_q23       q23       vss  15f    ; estimated q wire to cell
+cw_q24       q24       vss  15f    ; estimated q wire to cell
+cw_q25       q25       vss  15f    ; estimated q wire to cell
+cw_q26       q26       vss  15f    ; estimated q wire to cell
+cw_q27       q27       vss  15f    ; estimated q wire to cell
+cw_q28       q28       vss  15f    ; estimated q wire to cell
+cw_q29       q29       vss  15f    ; estimated q wire to cell
+cw_q30       q30       vss  15f    ; estimated q wire to cell
+cw_q31       q31       vss  15f    ; estimated q wire to cell
+cw_q32       q32       vss  15f    ; estimated q wire to cell
+cw_q33       q33       vss  15f    ; estimated q wire to cell
+cw_q34       q34       vss  15f    ; estimated q wire to cell
+cw_q35       q35       vss  15f    ; estimated q wire to cell
+cw_q36       q36       vss  15f    ; estimated q wire to cell
+cw_q37       q37       vss  15f    ; estimated q wire to cell
+cw_q38       q38       vss  15f    ; estimated q wire to cell
+cw_q39       q39       vss  15f    ; estimated q wire to cell
+cw_q40       q40       vss  15f    ; estimated q wire to cell
+cw_q41       q41       vss  15f    ; estimated q wire to cell
+cw_q42       q42       vss  15f    ; estimated q wire to cell
+cw_q43       q43       vss  15f    ; estimated q wire to cell
+cw_q44       q44       vss  15f    ; estimated q wire to cell
+cw_q45       q45       vss  15f    ; estimated q wire to cell
+cw_q46       q46       vss  15f    ; estimated q wire to cell
+cw_q47       q47       vss  15f    ; estimated q wire to cell
+cw_q48       q48       vss  15f    ; estimated q wire to cell
+cw_q49       q49       vss  15f    ; estimated q wire to cell
+cw_q50       q50       vss  15f    ; estimated q wire to cell
+cw_q51       q51       vss  15f    ; estimated q wire to cell
+cw_q52       q52       vss  15f    ; estimated q wire to cell
+cw_q53       q53       vss  15f    ; estimated q wire to cell
+cw_q54       q54       vss  15f    ; estimated q wire to cell
+cw_q55       q55       vss  15f    ; estimated q wire to cell
+cw_q56       q56       vss  15f    ; estimated q wire to cell
+cw_q57       q57       vss  15f    ; estimated q wire to cell
+cw_q58       q58       vss  15f    ; estimated q wire to cell
+cw_q59       q59       vss  15f    ; estimated q wire to cell
+cw_q60       q60       vss  15f    ; estimated q wire to cell
+cw_q61       q61       vss  15f    ; estimated q wire to cell
+cw_q62       q62       vss  15f    ; estimated q wire to cell
+cw_q63       q63       vss  15f    ; estimated q wire to cell
 
 .ends ramp_shift_register

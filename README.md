@@ -5,29 +5,45 @@ orogen-ramp is a self-ranging stimulus DAC on SKY130 for the code-density linear
 ## 1 Block diagram
 
 ```
-            IREF   trim[4:0]                       REFP REFN
-              |       |                               |   |
-         +----v-------v----+   vbn, vbc   +-----------v---v------------+
-         |    ramp_bias    |------------->|  ramp_array                |
-         +-----------------+              |  64 ramp_unit, dummies,    |--+--> OUTP
-                                          |  ramp_fraction, 2 x 5 kOhm |  +--> OUTN
-  CLK -->+-----------------+  ph1, ph2    +-------------^--------------+  |
-         |   ramp_clock    |----------+                 | q[63:0]         |
-         +-----------------+          v                 |                 v
-                              +-------+-----------------+--+   +------------------+
-  sr_reset, sr_preset ------->|   ramp_shift_register      |   | ramp_comparator  |--> cmp_out
-  sr_inject[63:0] ----------->|   64 x ramp_shift_unit     |   | Cs, Cr, StrongARM|
-                              +----------------------------+   +------------------+
-                  ^  all control inputs come from ramp_controller (SystemVerilog)  ^
+          IREF  trim[4:0]
+            |      |
+       +----v------v----+  vbn, vbc   +------------------------------+
+       |   ramp_bias    |------------>|  ramp_array                  |----+---> OUTP
+       +----------------+             |  64 ramp_unit, dummies,      |----|-+-> OUTN
+                                      |  ramp_fraction, 2 x 5 kOhm   |    | |
+ CLK ->+----------------+  ph1, ph2   +--------------^---------------+    | |
+       |   ramp_clock   |----+                       | q[63:0]            | |
+       +----------------+    |        +--------------+---------------+  +-v-v-------------+
+                             +------->|  ramp_shift_register         |  | ramp_comparator |--> cmp_out
+ sr_reset, sr_preset ---------------->|  64 ramp_shift_unit          |  | Cs, Cr,         |<-- REFP, REFN
+ sr_inject[63:0] -------------------->|                              |  | StrongARM       |
+                                      +------------------------------+  +-----------------+
 ```
 
 ramp_top wires the analog blocks. ramp_controller runs the range search and the passes; in the benches it runs in Icarus through ngspice's d_cosim, and its outputs reach the blocks through bridges with 100 ps edges into each block's own input inverters.
 
 ## 2 Results
 
-The table below gives the main figures at tt_1v80_27C. Each comes from a schematic simulation of the bench named, with estimated wire loads and no extracted layout. The figures at the other corners and the rows still open are in section 6.
+The table below gives the main figures at tt_1v80_27C. Each comes from the CI run of the configuration signoff/ramp.toml, a schematic simulation of the bench named with estimated wire loads and no extracted layout. The figures at the other corners and the rows still open are in section 6.
 
-RESULTS_TABLE
+| Figure | Limit | tt_1v80_27C | Bench |
+|---|---|---|---|
+| Smallest step of the index-40 pass | at least 0.9 LSB | 0.988 LSB | run |
+| Largest step of the index-40 pass | at most 1.1 LSB | 1.000 LSB | run |
+| Full scale after the search, above 1.0 V | 1 % to 7 % | +4.40 % | run |
+| Full scale before the search (code 16) | printed | +9.53 % | run |
+| Trim code reached | printed | 13 | run |
+| Cycles from reset release to the final code | at most 40 | 33 | run |
+| Supply power at 20 MHz, IREF included | at most 1.3 mW | 0.280 mW | run |
+| Falling CLK edge to a tenth of an output step | at most 4.5 ns | 2.05 ns | run |
+| Settling error 20 ns after each step | at most 0.1 LSB | 0.025 LSB | array_settle |
+| End-point INL, nominal devices | at most 0.1 LSB | 0.001 LSB | array_inl |
+| Comparator threshold error referred to FS, REFN = 0 V | +-10 mV | -0.38 mV | comparator |
+| Comparator offset sigma referred to FS, 16 samples | printed | 3.22 mV | comparator |
+
+The plot below is from the run bench at tt_1v80_27C, run by `make run` on the schematic.
+
+![Range search and one pass](doc/ramp_run.png)
 
 ## 3 Use
 
@@ -49,7 +65,7 @@ The analog core, ramp_top, has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
-| IREF | input | Reference current sunk by the IP, 10 uA, node at 0.7 V to 0.85 V |
+| IREF | input | Reference current sunk by the IP, 10 uA, node at 0.72 V to 0.82 V |
 | REFP, REFN | input | Host ADC reference, V(REFP) - V(REFN) = 1.0 V, V(REFN) from 0 V to 0.3 V, rising with or after VDD |
 | OUTP, OUTN | output | Differential stimulus, 1 pF each, common mode near VDD - 0.26 V |
 | CLK | input | 20 MHz clock |
@@ -87,9 +103,40 @@ Calibration is the search itself and needs no host action beyond a stable refere
 
 CI runs the configuration signoff/ramp.toml, whole, at tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low), with 8 mismatch samples for the trim row and 16 for the comparator offset. Rows not met yet, and every part not built yet, stand in signoff/pending with their reasons, which CI prints.
 
-CORNER_TABLE
+Every figure in the table below comes from the CI run of this configuration (`signoff run signoff/ramp.toml`, schematic with estimated wire loads). The search lands between +4.1 % and +5.2 % at the three corners. With mismatch (8 samples at tt_1v80_27C, loads and comparator included) it lands between +1.53 % and +4.77 %, so the low side of the 1 % to 7 % window is the tighter one.
 
-CPU_TABLE
+| Figure | Limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
+|---|---|---|---|---|
+| Smallest step (LSB) | at least 0.9 | 0.988 | 0.979 | 0.987 |
+| Largest step (LSB) | at most 1.1 | 1.000 | 1.000 | 1.000 |
+| Full scale after the search (%) | 1 to 7 | 4.40 | 5.20 | 4.08 |
+| Full scale before the search (%) | printed | 9.53 | 13.96 | 0.95 |
+| Trim code | printed | 13 | 11 | 18 |
+| Cycles to the final code | at most 40 | 33 | 33 | 33 |
+| Edge to a tenth of a step (ns) | at most 4.5 | 2.05 | 2.80 | 1.69 |
+| Level movement within 3 ns after sampling (LSB) | at most 0.1 | 0.005 | 0.008 | 0.003 |
+| Settling error at 20 ns (LSB) | at most 0.1 | 0.025 | 0.036 | 0.019 |
+| End-point INL (LSB) | at most 0.1 | 0.0010 | 0.0021 | 0.00004 |
+| Comparator threshold error, REFN = 0 V (mV of FS) | +-10 | -0.38 | -3.23 | 0.09 |
+| Comparator threshold error, REFN = 0.3 V (mV of FS) | +-10 | -0.37 | -3.38 | 0.09 |
+| Comparator sign at threshold +-20 mV | right | right | right | right |
+
+The search with a ground-referred reference (REFN = 0 V, REFP = 1.0 V) at ss_1v62_m40C lands at +5.04 %. The planted fault (unit 37 with its steering drains swapped) raises array_inl to 1.97 LSB at every corner, so the faults check catches it.
+
+The rows still open are the model, agreement, controller-logic and flow rows, because those parts are not built yet. signoff/pending lists them with the drawn array, the three planted faults to come and the crossing runs, so `signoff run` ends with SIGNOFF OPEN.
+
+The CI run took 2,027 s of wall time on 8 cores (33.8 minutes), of which the spec check took 1,841 s and the faults check 166 s by the report. The report gives no time for each bench, so the table below takes each run's time from its run folder. Each run uses one thread, so these are close to CPU times.
+
+| Bench | Runs | Minutes a run | CPU minutes |
+|---|---|---|---|
+| run | 3 corners | 26.0 to 27.5 | 80 |
+| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 8.9 to 11.0 | 93 |
+| comparator | 3 corners, 16 samples | 0.9 to 1.2 | 19 |
+| array_settle | 3 corners | 2.1 to 2.5 | 7 |
+| array_inl | 3 corners, and 3 more under the fault | 2.4 to 2.6 | 15 |
+| Total | | | about 214 |
+
+The shift_register bench has no row and is not run in CI. Run alone (`signoff sim signoff/ramp.toml shift_register --corner CORNER`) it took about 12 CPU minutes a corner and gave no fill, preset or reset error at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C, a dead time of 0.60 ns to 1.35 ns over those corners and 0.56 ns at ff, 1.98 V, -40 C, and a CLK-to-q delay of at most 2.1 ns at ss.
 
 ## 7 Files
 
