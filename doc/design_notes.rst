@@ -3,7 +3,9 @@ orogen-ramp design notes
 ==========================
 
 Each design failure met while the blocks were built is kept here with its cause
-and fix. Figures are from schematic simulations at the corner named.
+and fix. Figures are from schematic simulations of the block's own bench, made
+with ``signoff sim`` or plain ngspice while the block was built, at the corner
+named. CI does not repeat them; its figures are in the README.
 
 1 Current array and bias
 ========================
