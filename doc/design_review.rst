@@ -76,7 +76,7 @@ layout yet.
      - Recounted; CI prints its wall time and the README records each bench's
        CPU time.
      - .ci/run wall time; README section 6
-     - Covered: 33.9 minutes on 8 cores
+     - Covered: 32.0 minutes on 8 cores
    * - 8
      - Dead time and gate delays put the output step about 5 ns after the
        falling edge at ss.

@@ -97,7 +97,7 @@ From reset, two cycles hold all units off at trim code 16. The range search then
 
 The passes follow. Each takes 66 cycles: two with all units off, then one more unit on each cycle from the index point, wrapping past unit 63. sample marks the 65 settled levels. A new pass's reset and fraction code act only after the host has sampled level 64 of the pass before.
 
-Calibration is the search itself and needs no host action beyond a stable reference and IREF before start. The trim code reached at each corner is printed by the run bench (section 6).
+Calibration is the search itself and needs no host action beyond a stable reference and IREF before start. The trim code reached at each corner is printed by the run bench (section 6), and the comparator's untrimmed offset is in sections 2 and 6. The area is not given yet, because no block is drawn.
 
 ## 6 Verification status
 
@@ -125,16 +125,16 @@ The search with a ground-referred reference (REFN = 0 V, REFP = 1.0 V) at ss_1v6
 
 The rows still open are the model, agreement, controller-logic and flow rows, because those parts are not built yet. signoff/pending lists them with the drawn array, the three planted faults to come and the crossing runs, so `signoff run` ends with SIGNOFF OPEN.
 
-The CI run took 2,031 s of wall time on 8 cores (33.9 minutes), of which the spec check took 1,882 s and the faults check 131 s by the report. Three single benches ran beside it on the same machine, so these times are a little long. The report gives no time for each bench, so the table below takes each run's time from its run folder. Each run uses one thread, so these are close to CPU times.
+The last CI run took 1,920 s of wall time on 8 cores (32.0 minutes), of which the spec check took 1,753 s and the faults check 152 s by the report. The report gives no time for each bench, so the table below takes each run's time from its run folder. Each run uses one thread, so these are close to CPU times.
 
 | Bench | Runs | Minutes a run | CPU minutes |
 |---|---|---|---|
-| run | 3 corners | 28.0 to 29.0 | 85 |
-| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 7.8 to 12.6 | 102 |
-| comparator | 3 corners, 16 samples | 0.8 to 1.2 | 19 |
-| array_settle | 3 corners | 1.9 to 2.6 | 7 |
-| array_inl | 3 corners, and 3 more under the fault | 2.0 to 2.2 | 13 |
-| Total | | | about 226 |
+| run | 3 corners | 24.0 to 25.9 | 75 |
+| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 9.0 to 10.0 | 84 |
+| comparator | 3 corners, 16 samples | 0.7 to 1.0 | 17 |
+| array_settle | 3 corners | 2.4 to 2.6 | 8 |
+| array_inl | 3 corners, and 3 more under the fault | 2.5 to 2.8 | 16 |
+| Total | | | about 200 |
 
 The shift_register bench has no row and is not run in CI. Run alone (`signoff sim signoff/ramp.toml shift_register --corner CORNER`) it took about 12 CPU minutes a corner and gave no fill, preset or reset error at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C, a dead time of 0.60 ns to 1.35 ns over those corners and 0.56 ns at ff, 1.98 V, -40 C, and a CLK-to-q delay of at most 2.1 ns at ss.
 
