@@ -65,7 +65,7 @@ The analog core, ramp_top, has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
-| IREF | input | Reference current sunk by the IP, 10 uA, node at 0.72 V to 0.82 V |
+| IREF | input | Reference current sunk by the IP, 10 uA; the node sat at 0.72 V to 0.82 V over the corners in the array benches (schematic) |
 | REFP, REFN | input | Host ADC reference, V(REFP) - V(REFN) = 1.0 V, V(REFN) from 0 V to 0.3 V, rising with or after VDD |
 | OUTP, OUTN | output | Differential stimulus, 1 pF each, common mode near VDD - 0.26 V |
 | CLK | input | 20 MHz clock |
@@ -136,7 +136,7 @@ The last CI run took 1,920 s of wall time on 8 cores (32.0 minutes), of which th
 | array_inl | 3 corners, and 3 more under the fault | 2.5 to 2.8 | 16 |
 | Total | | | about 200 |
 
-The shift_register bench has no row and is not run in CI. Run alone (`signoff sim signoff/ramp.toml shift_register --corner CORNER`) it took about 12 CPU minutes a corner and gave no fill, preset or reset error at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C, a dead time of 0.60 ns to 1.35 ns over those corners and 0.56 ns at ff, 1.98 V, -40 C, and a CLK-to-q delay of at most 2.1 ns at ss.
+The shift_register bench has no row and is not run in CI. Run alone on the schematic while the ring was built (`signoff sim signoff/ramp.toml shift_register --corner CORNER`) it took about 12 CPU minutes a corner and gave no fill, preset or reset error at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C, a dead time of 0.60 ns to 1.35 ns over those corners and 0.56 ns at ff, 1.98 V, -40 C, and a CLK-to-q delay of at most 2.1 ns at ss.
 
 ## 7 Files
 
