@@ -112,7 +112,7 @@ cloadn outn 0 1p
 * ------------------------------------------------------------------------------
 .save v(outp) v(outn) v(clk) v(rst_n) v(sample) v(trim_valid) v(cmp_sample)
 + v(cmp_strobe) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(fault) v(refp) v(refn)
-+ i(vsup)
++ v(t4) v(t3) v(t2) v(t1) v(t0) i(vsup)
 
 .control
 set wr_singlescale
@@ -121,6 +121,6 @@ option numdgt=9
 run
 wrdata ramp_wave.txt v(outp) v(outn) v(clk) v(rst_n) v(sample) v(trim_valid)
 + v(cmp_sample) v(cmp_strobe) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(fault)
-+ v(refp) v(refn) i(vsup)
++ v(refp) v(refn) v(t4) v(t3) v(t2) v(t1) v(t0) i(vsup)
 echo "run_done = 1"
 .endc

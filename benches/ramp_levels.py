@@ -15,7 +15,7 @@ WAVE_FILE = "ramp_wave.txt"
 COLUMNS = ("time", "v(outp)", "v(outn)", "v(clk)", "v(rst_n)", "v(sample)",
            "v(trim_valid)", "v(cmp_sample)", "v(cmp_strobe)", "v(fault)",
            "v(tc4)", "v(tc3)", "v(tc2)", "v(tc1)", "v(tc0)", "v(refp)",
-           "v(refn)", "i(vsup)")
+           "v(refn)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "i(vsup)")
 
 # Settled levels are read this long before the edge that ends them
 READ_BEFORE = 0.5e-9
@@ -139,6 +139,11 @@ def hold_error(waves, edges, lsb):
     return float(np.max(np.abs(moved)) / lsb)
 
 
+def common_mode(waves, edges):
+    """Mean of V(OUTP) and V(OUTN) over the sampled levels."""
+    return float(np.mean(at(waves, "v(outp)", edges) + at(waves, "v(outn)", edges)) / 2)
+
+
 def pass_power(waves, vdd, edges):
     """Mean supply power over the pass, from its first cycle to its last sample."""
     start = edges[0] - 2 * (edges[1] - edges[0])
@@ -168,6 +173,34 @@ def decisions(waves, vdd):
     return pairs
 
 
+def shown_levels(waves, vdd):
+    """All-off and all-on levels at the delivered code, shown just before trim_valid."""
+    time = waves["time"]
+    valid = crossings(time, waves["v(trim_valid)"], vdd / 2, rising=True)
+    if len(valid) != 1:
+        raise WaveError("no single trim_valid rise")
+    rising = crossings(time, waves["v(clk)"], vdd / 2, rising=True)
+    before = rising[rising < valid[0]]
+    if len(before) < 3:
+        raise WaveError("too few clock edges before trim_valid")
+    off = differential(waves, before[-3] - READ_BEFORE)
+    on = differential(waves, before[-1] - READ_BEFORE)
+    return float(off), float(on)
+
+
+def code_at(waves, vdd, prefix, when):
+    bits = [at(waves, f"v({prefix}{bit})", when) > vdd / 2 for bit in range(5)]
+    return sum(1 << bit for bit in range(5) if bits[bit])
+
+
+def confirm_code(waves, vdd):
+    """Trial code of the sixth, confirming decision, read at its strobe."""
+    strobes = crossings(waves["time"], waves["v(cmp_strobe)"], vdd / 2, rising=True)
+    if len(strobes) != SEARCH_DECISIONS:
+        raise WaveError(f"{len(strobes)} strobes, expected {SEARCH_DECISIONS}")
+    return code_at(waves, vdd, "t", strobes[-1])
+
+
 def search_result(waves, vdd):
     """Cycles from reset release to a valid code, the code and the fault flag."""
     time = waves["time"]
@@ -178,8 +211,7 @@ def search_result(waves, vdd):
     rising = crossings(time, waves["v(clk)"], vdd / 2, rising=True)
     cycles = int(np.count_nonzero((rising > release[0]) & (rising < valid[0])))
     end = time[-1]
-    bits = [at(waves, f"v(tc{bit})", end) > vdd / 2 for bit in range(5)]
-    code = sum(1 << bit for bit in range(5) if bits[bit])
+    code = code_at(waves, vdd, "tc", end)
     fault = int(at(waves, "v(fault)", end) > vdd / 2)
     return cycles, code, fault
 
@@ -200,6 +232,7 @@ def run_figures(waves, vdd):
     step_min, step_max, full_scale = step_figures(levels)
     lsb = full_scale / UNITS
     untrimmed = search[0][1] - search[0][0]
+    off, on = shown_levels(waves, vdd)
     return {
         "step_min_lsb": step_min,
         "step_max_lsb": step_max,
@@ -208,11 +241,14 @@ def run_figures(waves, vdd):
         "power_mw": 1e3 * pass_power(waves, vdd, edges),
         "fs_error_untrimmed_pct": 100 * (untrimmed / vref - 1),
         "trim_code": code,
+        "confirm_code": confirm_code(waves, vdd),
+        "shown_fs_excess_pct": 100 * ((on - off) / vref - 1),
         "range_fault": fault,
         "step_delay_ns": 1e9 * step_delay(waves, vdd, edges, levels),
         "hold_error_lsb": hold_error(waves, edges, lsb),
         "level0_v": float(levels[0]),
         "level64_v": float(levels[-1]),
+        "common_mode_v": common_mode(waves, edges),
     }
 
 
@@ -220,11 +256,12 @@ def trim_figures(waves, vdd):
     vref = reference(waves)
     cycles, code, fault = search_result(waves, vdd)
     search = decisions(waves, vdd)
-    off, on = search[-1]
+    off, on = shown_levels(waves, vdd)
     figures = {
         "level_off_v": off,
         "level_on_v": on,
         "trim_code": code,
+        "confirm_code": confirm_code(waves, vdd),
         "trim_cycles": cycles,
         "range_fault": fault,
     }

@@ -22,11 +22,11 @@ ramp run: reset, range search and one pass at index 40, fraction 5
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* Reset release 277 ns, search from 300 ns to 1.9 us, pass from 1.9 us, last
-* level sampled at 5.2 us.
+* Reset release 277 ns, search and the delivered code's levels from 300 ns to
+* 2.1 us, pass from 2.1 us, last level sampled at 5.4 us.
 * KLU and a 2 ns step ceiling: a 0.2 ns ceiling took over an hour of CPU for
 * the run. Edges still get short steps from their breakpoints.
 .option klu
-.tran 0.2n 5.26u 0 2n
+.tran 0.2n 5.46u 0 2n
 
 .end

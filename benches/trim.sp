@@ -21,10 +21,11 @@ ramp trim: reset and range search
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* Reset release 277 ns, search from 300 ns, code valid at 1.9 us.
+* Reset release 277 ns, search from 300 ns, delivered code shown from 1.9 us,
+* code valid at 2.1 us.
 * KLU and a 2 ns step ceiling: a 0.2 ns ceiling took over an hour of CPU for
 * the run. Edges still get short steps from their breakpoints.
 .option klu
-.tran 0.2n 1.96u 0 2n
+.tran 0.2n 2.16u 0 2n
 
 .end

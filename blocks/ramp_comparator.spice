@@ -69,10 +69,12 @@ xmn_level       level     level     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=
 * Front end
 * ------------------------------------------------------------------------------
 * Signal switches, open while enable is low so the host outputs see only
-* their junctions. They and the Cr switches are wide because unequal source
+* their junctions. At the strobe OUTP sits near VDD and OUTN about 0.5 V
+* lower, so the two switches differ in resistance, and unequal source
 * resistance on the two top plates turns the strobe kickback into offset.
-xmp_connect_p   signal_p  enable_b  outp  vdd  sky130_fd_pr__pfet_01v8  w=16   l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58  ; wide for low, equal resistance
-xmp_connect_n   signal_n  enable_b  outn  vdd  sky130_fd_pr__pfet_01v8  w=16   l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58  ; wide for low, equal resistance
+* Low-threshold devices keep that difference small at slow NMOS and 1.62 V.
+xmp_connect_p   signal_p  enable_b  outp  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.35 ad=9.28  as=9.28  pd=64.58 ps=64.58  ; lvt, wide for low, equal resistance
+xmp_connect_n   signal_n  enable_b  outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.35 ad=9.28  as=9.28  pd=64.58 ps=64.58  ; lvt, wide for low, equal resistance
 
 * Cs is two unit plates and Cr one plate 3.1% longer, both with the top plate
 * (c0) on the latch side. Equal widths hold 2 Cr / Cs within 0.03% over the

@@ -8,7 +8,7 @@
 * Half cell (f2)
 * ------------------------------------------------------------------------------
 xmpi2  fb2   f2    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; same as unit input inverter
-xmni2  fb2   f2    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
+xmni2  fb2   f2    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
 xmpd2  fd2   fb2   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; fast rise, as in unit
 xmnd2  fd2   fb2   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; long l for slow fall
 xmsn2  outn  fd2   cs2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
@@ -22,7 +22,7 @@ xms2b  s2a   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.121
 * Quarter cell (f1)
 * ------------------------------------------------------------------------------
 xmpi1  fb1   f1    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; same as unit input inverter
-xmni1  fb1   f1    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
+xmni1  fb1   f1    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
 xmpd1  fd1   fb1   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; fast rise, as in unit
 xmnd1  fd1   fb1   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; long l for slow fall
 xmsn1  outn  fd1   cs1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
@@ -37,7 +37,7 @@ xms1d  s1c   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.121
 * Eighth cell (f0)
 * ------------------------------------------------------------------------------
 xmpi0  fb0   f0    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; same as unit input inverter
-xmni0  fb0   f0    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
+xmni0  fb0   f0    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
 xmpd0  fd0   fb0   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; fast rise, as in unit
 xmnd0  fd0   fb0   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; long l for slow fall
 xmsn0  outn  fd0   cs0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch

@@ -4,12 +4,11 @@
 
 .subckt ramp_unit outp outn on vbn vbc vdd vss
 
-* input inverter, the only load on on
-xmpi   onb   on    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; largest load allowed on on
-xmni   onb   on    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; minimum, within allowed on load
-
-* Both inverters pull up hard and pull down through a long device, so the
-* switch gates cross high and the common source never collapses.
+* Both inverters pull up fast and pull down through a long device, so each
+* switch gate rises before the other falls and the common source never
+* collapses, whichever way the unit turns.
+xmpi   onb   on    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; fast rise
+xmni   onb   on    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; slow fall
 xmpd   ondrv onb   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; fast rise
 xmnd   ondrv onb   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.60  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; slow fall
 

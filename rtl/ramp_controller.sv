@@ -39,11 +39,13 @@ module ramp_controller (
     localparam int         DECISIONS    = 6;
     localparam int         PHASES       = 5;
     localparam int         PASS_CYCLES  = 66;
+    localparam int         SHOW_CYCLES  = 4;
 
     typedef enum logic [2:0] {
         IDLE,
         HOLD,
         SEARCH,
+        SHOW,
         PASS,
         FINISH
     } state_t;
@@ -145,13 +147,23 @@ module ramp_controller (
                             code_next  = (trial == 5'd31) ? 5'd31 : trial + 5'd1;
                             fault_next = (trial == 5'd31);
                         end
-                        valid_next = 1'b1;
                         cycle_next = '0;
-                        if (mode_q == MODE_RANGE) begin
-                            state_next = FINISH;
-                        end else begin
-                            state_next = PASS;
-                        end
+                        state_next = SHOW;
+                    end
+                end
+            end
+
+            // The delivered code can be one above the last trial, so its own
+            // all-off and all-on levels are shown before it is declared valid.
+            SHOW: begin
+                cycle_next = cycle + 7'd1;
+                if (cycle == 7'(SHOW_CYCLES - 1)) begin
+                    valid_next = 1'b1;
+                    cycle_next = '0;
+                    if (mode_q == MODE_RANGE) begin
+                        state_next = FINISH;
+                    end else begin
+                        state_next = PASS;
                     end
                 end
             end
@@ -267,6 +279,14 @@ module ramp_controller (
                 end
             end
 
+            SHOW: begin
+                trim_d = code_next;
+                if (cycle_next >= 7'd2) begin
+                    reset_d  = 1'b0;
+                    preset_d = 1'b1;
+                end
+            end
+
             PASS: begin
                 inject_d      = 64'd1 << index_next;
                 reset_d       = (cycle_next < 7'd2);
@@ -303,7 +323,8 @@ module ramp_controller (
             cmp_strobe  <= strobe_d;
             cmp_enable  <= enable_d;
             sample      <= host_sample_d;
-            busy        <= (state_next == HOLD) || (state_next == SEARCH) || (state_next == PASS);
+            busy        <= (state_next == HOLD) || (state_next == SEARCH) || (state_next == SHOW) ||
+                           (state_next == PASS);
             done        <= (state_next == FINISH);
             trim_valid  <= valid_next;
             trim_code   <= valid_next ? code_next : 5'd0;
