@@ -2,13 +2,24 @@
 # Makefile    build, run and test orogen-ramp
 # ==============================================================================
 CONFIG  := signoff/ramp.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_1v80_27C
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all rtl run test pytest signoff refshort gmid clean
+.PHONY: all setup rtl run test pytest signoff refshort crossings gmid clean
+
+CROSSINGS := ss_1v62_m40C_rlow,ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_m40C_rhigh,ff_1v98_85C_rhigh,sf_1v62_m40C,fs_1v62_m40C
+BLOCK_BENCHES := comparator shift_register bias array_settle array_inl
 
 all: rtl
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk 2>&1 | grep -v "^WARNING: Running pip as" || true
+	$(PYTHON) -c "import numpy, pytest, matplotlib, gdstk"
 
 # ------------------------------------------------------------------------------
 # Controller for d_cosim
@@ -20,29 +31,55 @@ $(BUILD)/rtl/ramp_controller.vvp: rtl/ramp_controller.sv benches/ramp_controller
 	iverilog -g2012 -s ramp_controller_cosim -o $@ $^
 
 # ------------------------------------------------------------------------------
+# Drawn array
+# ------------------------------------------------------------------------------
+# Always remade, because layout/ is also a folder and a planted fault patches
+# the script in a copied tree.
+.PHONY: layout
+layout:
+	mkdir -p $(BUILD)/layout
+	$(PYTHON) layout/ramp_array.py $(BUILD)/layout/ramp_array.gds
+
+# ------------------------------------------------------------------------------
 # Whole circuit at one corner, with the ramp plotted
 # ------------------------------------------------------------------------------
-run: rtl
+run: setup rtl layout
 	signoff sim $(CONFIG) run --corner $(CORNER)
 	$(PYTHON) doc/plot_ramp.py $(BUILD)/signoff/ramp.sim.run/spec/run/$(CORNER)/ramp_wave.txt doc/ramp_run.png
 
 # ------------------------------------------------------------------------------
 # What CI runs
 # ------------------------------------------------------------------------------
-test: rtl pytest signoff
+test: setup rtl pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# Every configuration in signoff/ is run whole and at the same time, each into
+# its own log, which is printed once all have ended. A failure in one does not
+# stop the others.
+signoff: rtl layout
+	mkdir -p $(BUILD)/logs
+	for config in $(CONFIGS); do \
+	    (signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1; \
+	     echo $$? > $(BUILD)/logs/$$(basename $$config .toml).status) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cat $(BUILD)/logs/$$name.log; \
+	    [ "$$(cat $(BUILD)/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Longer runs, recorded in doc/design_review.rst
 # ------------------------------------------------------------------------------
 # Reference shorted (REFP = REFN): the search must end at code 0 with range_fault.
-refshort: rtl
+refshort: rtl layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 --at vref=0
+
+# Each block's shortest bench at the crossings of the supply, temperature and
+# process ranges, recorded in doc/design_notes.rst.
+crossings: rtl layout
+	signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossings
 
 gmid:
 	$(PYTHON) sizing/gmid.py

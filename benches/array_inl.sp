@@ -1,9 +1,11 @@
-array_inl: end-point INL of the array at four index points
+array_inl: end-point INL of the array at both trim ends
 * ==============================================================================
 * array_inl.sp    end-point INL of four ramps, nominal devices
 * ==============================================================================
 
 .include $ROOT/blocks/ramp_array.spice
+.include $ROOT/blocks/ramp_bias.spice
+.include $ROOT/blocks/ramp_load.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -13,13 +15,26 @@ iiref  0     iref  pwl(0 0 100n 10u)
 riref  iref  0     100meg
 
 * ------------------------------------------------------------------------------
-* Bias at trim code 16
+* Bias at trim code trim_code
 * ------------------------------------------------------------------------------
-rt0    t0    0     1k
-rt1    t1    0     1k
-rt2    t2    0     1k
-rt3    t3    0     1k
-rt4    t4    vdd   1k
+* The run sets trim_code to each end of the trim in turn, because the unit's
+* cascode and source have their least headroom there.
+.param trim_code=0
+.param trim_b4={floor(trim_code / 16)}
+.param trim_b3={floor(trim_code / 8) - 2 * floor(trim_code / 16)}
+.param trim_b2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+.param trim_b1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param trim_b0={trim_code - 2 * floor(trim_code / 2)}
+vt0    ts0   0     pwl(0 0 100n {vdd * trim_b0})
+vt1    ts1   0     pwl(0 0 100n {vdd * trim_b1})
+vt2    ts2   0     pwl(0 0 100n {vdd * trim_b2})
+vt3    ts3   0     pwl(0 0 100n {vdd * trim_b3})
+vt4    ts4   0     pwl(0 0 100n {vdd * trim_b4})
+rt0    t0    ts0   1k
+rt1    t1    ts1   1k
+rt2    t2    ts2   1k
+rt3    t3    ts3   1k
+rt4    t4    ts4   1k
 xbias  iref  t0    t1    t2    t3    t4    vbn   vbc   vdd   0     ramp_bias
 
 * ------------------------------------------------------------------------------
@@ -28,12 +43,8 @@ xbias  iref  t0    t1    t2    t3    t4    vbn   vbc   vdd   0     ramp_bias
 rf0    f0    vdd   1k
 rf1    f1    0     1k
 rf2    f2    vdd   1k
-xarray outp  outn
-+ on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15
-+ on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31
-+ on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47
-+ on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63
-+ f0    f1    f2    vbn   vbc   vdd   0     ramp_array
+xarray outp outn on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47 on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63 f0 f1 f2 vbn vbc vdd 0 ramp_array
+xload  outp  outn  vdd   0     ramp_load
 cloadp outp  0     1p
 cloadn outn  0     1p
 
@@ -42,10 +53,12 @@ cloadn outn  0     1p
 * ------------------------------------------------------------------------------
 * Quasi-static ramp, because operating points under the hsa compatibility mode
 * fall back to gmin stepping at nearly every point. Each level is held 80 ns
-* (13 tau of the 1 pF loads) and read just before the next edge. The first
-* level gets 300 ns after the supply ramp for the bias to start. Doubling the
+* (13 tau of the 1 pF loads) and read just before the next edge. Doubling the
 * hold moved the INL of index 40 by 9e-4 LSB at tt_1v80_27C and by 2e-3 LSB at
-* ss_1v62_m40C (schematic).
+* ss_1v62_m40C (schematic). The sequence starts 900 ns after the supply ramp,
+* because a first level read at 300 ns still held the bias's start-up, which
+* the bias bench covers, and the extracted array read it as 0.11 LSB of INL at
+* ss, 1.62 V, -40 C with low resistors.
 vcode  code  0     pwl(0n 0 400n 0 400.1n 1 480n 1 480.1n 2 560n 2 560.1n 3 640n 3 640.1n 4 720n 4
 + 720.1n 5 800n 5 800.1n 6 880n 6 880.1n 7 960n 7 960.1n 8 1040n 8 1040.1n 9 1120n 9 1120.1n 10
 + 1200n 10 1200.1n 11 1280n 11 1280.1n 12 1360n 12 1360.1n 13 1440n 13 1440.1n 14 1520n 14
@@ -60,7 +73,7 @@ vcode  code  0     pwl(0n 0 400n 0 400.1n 1 480n 1 480.1n 2 560n 2 560.1n 3 640n
 + 4400.1n 51 4480n 51 4480.1n 52 4560n 52 4560.1n 53 4640n 53 4640.1n 54 4720n 54 4720.1n 55
 + 4800n 55 4800.1n 56 4880n 56 4880.1n 57 4960n 57 4960.1n 58 5040n 58 5040.1n 59 5120n 59
 + 5120.1n 60 5200n 60 5200.1n 61 5280n 61 5280.1n 62 5360n 62 5360.1n 63 5440n 63 5440.1n 64
-+ 5520n 64)
++ 5520n 64) td=600n
 vindex index 0     0
 
 * ------------------------------------------------------------------------------
@@ -274,40 +287,51 @@ set fs_min = 10
 set fs_max = 0
 
 * ------------------------------------------------------------------------------
-* Ramp at each index point
+* Ramps at both trim ends
 * ------------------------------------------------------------------------------
-foreach index 0 17 40 63
-  alter vindex $index
-  tran 1n 5540n 0 20n
-  let vd = v(outp) - v(outn)
-  let level = vector(65)
-  let k = 0
-  while k < 65
-    let when = 400e-9 + 80e-9 * k
-    meas tran level_v find vd at=$&when
-    let level[k] = level_v
-    let level_v = 1000
-    let k = k + 1
+* Index 0 fills without a wrap and index 40 wraps past unit 63. With nominal
+* devices and capacitance-only extraction the settled levels do not depend on
+* the index, so two index points a code keep the run near three minutes.
+foreach code 0 31
+  alterparam trim_code = $code
+  reset
+  foreach index 0 40
+    alter vindex $index
+    tran 1n 6140n 0 20n
+    let vd = v(outp) - v(outn)
+    let level = vector(65)
+    let k = 0
+    while k < 65
+      let when = 1000e-9 + 80e-9 * k
+      meas tran level_v find vd at=$&when
+      let level[k] = level_v
+      let level_v = 1000
+      let k = k + 1
+    end
+    let fs = level[64] - level[0]
+    let lsb = fs / 64
+    let line = level[0] + lsb * vector(65)
+    let inl = abs(level - line) / lsb
+    let inl_ramp = maximum(inl)
+    if $code = 0
+      echo "inl_code0_lsb_index$index = $&inl_ramp"
+    else
+      echo "inl_code31_lsb_index$index = $&inl_ramp"
+    end
+    if inl_ramp > $inl_max
+      set inl_max = "$&inl_ramp"
+    end
+    if fs < $fs_min
+      set fs_min = "$&fs"
+    end
+    if fs > $fs_max
+      set fs_max = "$&fs"
+    end
+    meas tran supply_a find i(vdd) at=6120n
+    let supply_ua = -supply_a * 1e6
+    set supply_all_on = "$&supply_ua"
+    destroy all
   end
-  let fs = level[64] - level[0]
-  let lsb = fs / 64
-  let line = level[0] + lsb * vector(65)
-  let inl = abs(level - line) / lsb
-  let inl_ramp = maximum(inl)
-  echo "inl_lsb_index$index = $&inl_ramp"
-  if inl_ramp > $inl_max
-    set inl_max = "$&inl_ramp"
-  end
-  if fs < $fs_min
-    set fs_min = "$&fs"
-  end
-  if fs > $fs_max
-    set fs_max = "$&fs"
-  end
-  meas tran supply_a find i(vdd) at=5520n
-  let supply_ua = -supply_a * 1e6
-  set supply_all_on = "$&supply_ua"
-  destroy all
 end
 
 * ------------------------------------------------------------------------------
@@ -315,7 +339,7 @@ end
 * ------------------------------------------------------------------------------
 echo "full_scale_min_v = $fs_min"
 echo "full_scale_max_v = $fs_max"
-echo "supply_all_on_ua = $supply_all_on"
+echo "supply_all_on_code31_ua = $supply_all_on"
 echo "inl_max_lsb = $inl_max"
 .endc
 

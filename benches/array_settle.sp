@@ -1,4 +1,4 @@
-array_settle: array and bias, one ramp at 20 MHz from index 40
+array_settle: array and bias, one ramp at 20 MHz from index 40 at both trim ends
 * ==============================================================================
 * array_settle.sp    step settling of one ramp at 20 MHz
 * ==============================================================================
@@ -17,27 +17,38 @@ iiref  0     iref  pwl(0 0 100n 10u)
 riref  iref  0     100meg
 
 * ------------------------------------------------------------------------------
-* Bias at trim code 16
+* Bias at trim code trim_code
 * ------------------------------------------------------------------------------
-rt0    t0    0     1k
-rt1    t1    0     1k
-rt2    t2    0     1k
-rt3    t3    0     1k
-rt4    t4    vddd  1k
+* The run sets trim_code to each end of the trim in turn, because the unit's
+* cascode and source have their least headroom there.
+.param trim_code=0
+.param trim_b4={floor(trim_code / 16)}
+.param trim_b3={floor(trim_code / 8) - 2 * floor(trim_code / 16)}
+.param trim_b2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+.param trim_b1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param trim_b0={trim_code - 2 * floor(trim_code / 2)}
+vt0    ts0   0     pwl(0 0 100n {vdd * trim_b0})
+vt1    ts1   0     pwl(0 0 100n {vdd * trim_b1})
+vt2    ts2   0     pwl(0 0 100n {vdd * trim_b2})
+vt3    ts3   0     pwl(0 0 100n {vdd * trim_b3})
+vt4    ts4   0     pwl(0 0 100n {vdd * trim_b4})
+rt0    t0    ts0   1k
+rt1    t1    ts1   1k
+rt2    t2    ts2   1k
+rt3    t3    ts3   1k
+rt4    t4    ts4   1k
 xbias  iref  t0    t1    t2    t3    t4    vbn   vbc   vddb  0     ramp_bias
 
 * ------------------------------------------------------------------------------
 * Array, fraction code 5, host load
 * ------------------------------------------------------------------------------
+* The array stands on one line, so that signoff can rename the probe of unit
+* 40 (xarray.xu40.cs) to the flat name of the extracted array.
 rf0    f0    vddd  1k
 rf1    f1    0     1k
 rf2    f2    vddd  1k
-xarray outp  outn
-+ on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15
-+ on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31
-+ on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47
-+ on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63
-+ f0    f1    f2    vbn   vbc   vdda  0     ramp_array
+xarray outp outn on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47 on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63 f0 f1 f2 vbn vbc vdda 0 ramp_array
+xload  outp  outn  vdda  0     ramp_load
 cloadp outp  0     1p
 cloadn outn  0     1p
 
@@ -326,30 +337,58 @@ xdp63   on63   sel63  vddd  vddd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.
 xdn63   on63   sel63  0     0     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 .option method=gear klu
-.save v(outp) v(outn) v(vddb) i(vddb) i(vdda)
+.save v(outp) v(outn) v(vddb) i(vddb) i(vdda) v(xarray.xu40.cs)
 
 .control
 set noaskquit
+set settle_max = 0
+set hold_max = 0
+set step_max = 0
+set dip_max = 0
+set wrong_max = 0
+
+foreach code 0 31
+  alterparam trim_code = $code
 
 * ------------------------------------------------------------------------------
 * Ramp at 20 MHz
 * ------------------------------------------------------------------------------
 * Keep the 1 ns step limit. Against a run with 0.5 ns, a 2 ns limit read the
 * worst error 0.0045 LSB low and 5 ns lost its sign (tt_1v80_27C, schematic).
-tran 0.1n 3820n 0 1n
-let vd = v(outp) - v(outn)
-meas tran supply_v find v(vddb) at=499n
-meas tran bias_a avg i(vddb) from=300n to=499n
-meas tran array_a avg i(vdda) from=300n to=499n
-let ramp = vector(65)
-let k = 0
-while k < 65
-  let when = 570e-9 + 50e-9 * k
-  meas tran level_v find vd at=$&when
-  let ramp[k] = level_v
-  let level_v = 1000
-  let k = k + 1
-end
+  alterparam period = 50n
+  reset
+  tran 0.1n 3820n 0 1n
+  set fastplot = $curplot
+  let vd = v(outp) - v(outn)
+  meas tran supply_v find v(vddb) at=499n
+  meas tran bias_a avg i(vddb) from=300n to=499n
+  meas tran array_a avg i(vdda) from=300n to=499n
+  let ramp = vector(65)
+  let k = 0
+  while k < 65
+    let when = 570e-9 + 50e-9 * k
+    meas tran level_v find vd at=$&when
+    let ramp[k] = level_v
+    let level_v = 1000
+    let k = k + 1
+  end
+
+* ------------------------------------------------------------------------------
+* Switching unit
+* ------------------------------------------------------------------------------
+* Unit 40 turns off in the full-scale step at 500 ns and on in the first step
+* at 600 ns. Its common source must not dip while its switch gates cross,
+* and the output must not move against the step at 600 ns. The full-scale
+* step is left out of the wrong-way figure, because there the gate-drain
+* charge of 64 units moves the output 20 mV to 25 mV against the step.
+  meas tran cs_off_before find v(xarray.xu40.cs) at=499n
+  meas tran cs_off_min min v(xarray.xu40.cs) from=500n to=540n
+  meas tran cs_on_before find v(xarray.xu40.cs) at=599n
+  meas tran cs_on_min min v(xarray.xu40.cs) from=600n to=640n
+  meas tran vd_on_before find vd at=599n
+  meas tran vd_on_min min vd from=600n to=620n
+  let dip = 1000 * max(cs_off_before - cs_off_min, cs_on_before - cs_on_min)
+  let wrong = 1000 * max(vd_on_before - vd_on_min, 0)
 
 * ------------------------------------------------------------------------------
 * Settled levels
@@ -358,38 +397,76 @@ end
 * the next edge, because operating points under the hsa compatibility mode fall
 * back to gmin stepping. A 160 ns period moved settle_error_lsb by 4e-4 LSB at
 * tt_1v80_27C (schematic).
-alterparam period=80n
-reset
-tran 1n 5800n 0 20n
-let vd = v(outp) - v(outn)
-meas tran hold_v find vd at=500n
-let settled = vector(65)
-let k = 0
-while k < 65
-  let when = 660e-9 + 80e-9 * k
-  meas tran level_v find vd at=$&when
-  let settled[k] = level_v
-  let level_v = 1000
-  let k = k + 1
+  alterparam period = 80n
+  reset
+  tran 1n 5800n 0 20n
+  let vd = v(outp) - v(outn)
+  meas tran hold_v find vd at=500n
+  let settled = vector(65)
+  let k = 0
+  while k < 65
+    let when = 660e-9 + 80e-9 * k
+    meas tran level_v find vd at=$&when
+    let settled[k] = level_v
+    let level_v = 1000
+    let k = k + 1
+  end
+
+* ------------------------------------------------------------------------------
+* Figures at this code
+* ------------------------------------------------------------------------------
+  let fs = settled[64] - settled[0]
+  let lsb = fs / 64
+  let error = abs({$fastplot}.ramp - settled) / lsb
+  let settle_error = maximum(error)
+  let step_error = error[0]
+  let hold_error = abs(hold_v - settled[64]) / lsb
+  let bias_power = (-{$fastplot}.bias_a + 10e-6) * {$fastplot}.supply_v * 1e3
+  let array_current = -{$fastplot}.array_a * 1e6
+  let dip = {$fastplot}.dip
+  let wrong = {$fastplot}.wrong
+  set full_scale$code = "$&fs"
+  set array_current$code = "$&array_current"
+  set bias_power$code = "$&bias_power"
+  set dip$code = "$&dip"
+  set wrong$code = "$&wrong"
+  set settle$code = "$&settle_error"
+  if settle_error > $settle_max
+    set settle_max = "$&settle_error"
+  end
+  if hold_error > $hold_max
+    set hold_max = "$&hold_error"
+  end
+  if step_error > $step_max
+    set step_max = "$&step_error"
+  end
+  if dip > $dip_max
+    set dip_max = "$&dip"
+  end
+  if wrong > $wrong_max
+    set wrong_max = "$&wrong"
+  end
+  destroy all
 end
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-let fs = settled[64] - settled[0]
-let lsb = fs / 64
-let error = abs(tran1.ramp - settled) / lsb
-let settle_error = maximum(error)
-let full_scale_error = error[0]
-let hold_error = abs(hold_v - settled[64]) / lsb
-let bias_power = (-tran1.bias_a + 10e-6) * tran1.supply_v * 1e3
-let array_current = -tran1.array_a * 1e6
-echo "full_scale_v = $&fs"
-echo "array_current_ua = $&array_current"
-echo "bias_power_mw = $&bias_power"
-echo "hold_error_lsb = $&hold_error"
-echo "full_scale_step_error_lsb = $&full_scale_error"
-echo "settle_error_lsb = $&settle_error"
+echo "full_scale_code0_v = $full_scale0"
+echo "full_scale_code31_v = $full_scale31"
+echo "array_current_code31_ua = $array_current31"
+echo "bias_power_mw = $bias_power31"
+echo "cs_dip_code0_mv = $dip0"
+echo "cs_dip_code31_mv = $dip31"
+echo "wrong_way_code0_mv = $wrong0"
+echo "wrong_way_code31_mv = $wrong31"
+echo "settle_error_code0_lsb = $settle0"
+echo "settle_error_code31_lsb = $settle31"
+echo "hold_error_lsb = $hold_max"
+echo "full_scale_step_error_lsb = $step_max"
+echo "cs_dip_mv = $dip_max"
+echo "wrong_way_mv = $wrong_max"
+echo "settle_error_lsb = $settle_max"
 .endc
 
 .end

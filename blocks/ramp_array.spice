@@ -1,6 +1,11 @@
 * ==============================================================================
-* ramp_array.spice    64 unit cells, fraction cells, dummies and loads
+* ramp_array.spice    64 unit cells, fraction cells and dummies
 * ==============================================================================
+
+* The leaf cells are read in here because signoff lists the array alone, and
+* its LVS needs their subcircuits.
+.include ramp_unit.spice
+.include ramp_fraction.spice
 
 .subckt ramp_array outp outn
 + on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15
@@ -8,12 +13,6 @@
 + on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47
 + on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63
 + f0 f1 f2 vbn vbc vdd vss
-
-* ------------------------------------------------------------------------------
-* Loads
-* ------------------------------------------------------------------------------
-xrlp   vdd   outp  vss   sky130_fd_pr__res_high_po_1p41  l=20.5  ; 5 kOhm, 1.41 um wide for matching
-xrln   vdd   outn  vss   sky130_fd_pr__res_high_po_1p41  l=20.5  ; 5 kOhm, 1.41 um wide for matching
 
 * ------------------------------------------------------------------------------
 * Unit cells
@@ -127,15 +126,6 @@ xd32   vss   ramp_dummy
 xd33   vss   ramp_dummy
 xd34   vss   ramp_dummy
 xd35   vss   ramp_dummy
-
-* ------------------------------------------------------------------------------
-* Estimated wiring
-* ------------------------------------------------------------------------------
-* estimated wire loads until the array is drawn
-cw_outp  outp  vss  50f  ; estimated output wire
-cw_outn  outn  vss  50f  ; estimated output wire
-cw_vbn   vbn   vss  40f  ; estimated bias line wire
-cw_vbc   vbc   vss  40f  ; estimated bias line wire
 
 .ends ramp_array
 

@@ -19,7 +19,7 @@
 * The supply net is not called vdd here. ngspice-45 reads a node named like a
 * parameter as that parameter once it stands 100th or later on an instance
 * line, which left the ring unpowered.
-xclock clk ph1 ph1b ph2 ph2b supply vss ramp_clock
+xclock clk ph1b ph2 supply vss ramp_clock
 
 xring
 + q0 q1 q2 q3 q4 q5 q6 q7
@@ -38,7 +38,7 @@ xring
 + inj40 inj41 inj42 inj43 inj44 inj45 inj46 inj47
 + inj48 inj49 inj50 inj51 inj52 inj53 inj54 inj55
 + inj56 inj57 inj58 inj59 inj60 inj61 inj62 inj63
-+ sr_reset sr_preset ph1 ph1b ph2 ph2b supply vss ramp_shift_register
++ sr_reset sr_preset ph1b ph2 supply vss ramp_shift_register
 
 * ------------------------------------------------------------------------------
 * Current array and its bias
@@ -53,6 +53,8 @@ xarray outp outn
 + q48 q49 q50 q51 q52 q53 q54 q55
 + q56 q57 q58 q59 q60 q61 q62 q63
 + f0 f1 f2 vbn vbc supply vss ramp_array
+
+xload outp outn supply vss ramp_load
 
 xbias iref t0 t1 t2 t3 t4 vbn vbc supply vss ramp_bias
 

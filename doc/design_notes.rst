@@ -54,6 +54,57 @@ into the unpowered VDD through the junctions of the comparator's switches.
 The benches ramp the reference with the supply. The datasheet asks the host
 for the same order.
 
+1.7 Copied devices with one mismatch draw
+-----------------------------------------
+
+Every mirror, trim cell and replica of the first bias was copied with m alone,
+so each stage drew the mismatch of one small device, and the untrimmed full
+scale spread from -18 % to +49 % over 8 samples at tt_1v80_27C (bias bench).
+Each copied device now carries mult beside m. The remaining spread comes from
+the six-unit replica (1.8 %), the PMOS mirror (1.1 %) and the NMOS mirror
+(0.8 %), and the 8 samples give a sigma of 2.2 % of full scale.
+
+1.8 Trim cells near triode at 1.62 V and -40 C
+-----------------------------------------------
+
+The trim bits fed vbc and kept only 0.19 V to 0.3 V across the cells, so the
+unit current ran 2.5 % low at ss and code 31 stood 2.7 % above the threshold
+at ss, 1.62 V, -40 C with low resistors. The bits now deliver into vbn, where
+their switches pin the cell drains near 1.1 V, and a grounded-gate copy
+switch gives the diode the same drain voltage. The top headroom there is now
+7.5 %.
+
+1.9 Reference mirror in the knee
+--------------------------------
+
+A self-cascoded reference mirror left its lower devices at 85 mV of drain
+voltage and erred by up to 0.7 %. A 12 kOhm resistor lifts the cascode gates
+by 0.12 V, which brings the error within 0.2 % and keeps the IREF node at
+0.76 V to 0.88 V over the corners and crossings.
+
+1.10 Replica of other geometry
+------------------------------
+
+A replica of larger devices at the same W/L read 15 % low at ss, and one of
+stacked unit sources 11 % high at ff (body effect). The replica is six exact
+copies of the unit's source and cascode.
+
+1.11 Bias start-up against mirror area
+--------------------------------------
+
+PMOS cells of 0.84/4 um, or an NMOS mirror of 256 um2, had not started by
+400 ns, because 10 uA and 5 uA charge several picofarads. The diode current
+was raised to 7.5 uA with cells of 0.48/2.3 um instead.
+
+1.12 Break before make at turn-on
+---------------------------------
+
+Lengthening the first inverter's pull-down did not give the steering pair a
+high crossing at turn-on. The gate that must rise (ondrv) starts only once
+onb has fallen through the second inverter's threshold, so both gates are low
+for a moment, whatever the sizes. The common source of a switching unit dipped
+by 200 mV to 410 mV over the corners (array_settle, schematic).
+
 2 Shift register and clock
 ==========================
 
@@ -80,6 +131,51 @@ The dead time varied by about 12 % with the number of units on, because the
 transmission gates' gate load changes with the level they pass. The phase
 drivers were doubled (NMOS 3 um, PMOS 6 um) and the delay devices set to
 0.7 um length. The margin is about 12 % at both ends of the window.
+
+2.4 Six-transistor unit
+-----------------------
+
+A unit of two lvt NMOS pass devices and two inverters, with its controls,
+passed a high of only 0.90 V to 0.97 V through the slave at ss_1v62_m40C. On
+a reset q fell 6.3 ns after the falling edge (15.5 ns on the worst unit), and
+at ff_1v98_85C the half-on output inverters drew 175 uW. The master became a
+PMOS pass device, which passes a full high on a fill, and the slave got a
+weak keeper.
+
+2.5 Keeper with an NMOS master
+------------------------------
+
+With an NMOS master and a keeper on the slave, the kept slave high shared
+charge onto the next-state node at ss_1v62_m40C, whose pull-down saw only a
+0.98 V master high. Both nodes stuck at 0.70 V and 1.14 V and unit 41 never
+turned on. This is the second reason for the PMOS master.
+
+2.6 Leaking lvt master
+----------------------
+
+An lvt PMOS master leaked each master node up to its neighbour's new value
+within PH2 at ff_1v98_85C, so units took their data a cycle early. The master
+is standard-Vt, and the data pull-down is long (1 um), so the weak low of
+about |Vtp| left after a reset is ignored.
+
+2.7 Wrap wire
+-------------
+
+The 80 fF wire from unit 63 to unit 0 slowed unit 63's reset step to 6.4 ns at
+ss_1v62_m40C. A two-inverter wrap buffer brought it to 2.8 ns.
+
+2.8 Slow reset step at fs, cold
+-------------------------------
+
+At fs_1v62_m40C the slave's high is only about 0.83 V, and the reset step
+took 4.7 ns. An lvt pull-down in the output inverter brought it to 3.0 ns.
+
+2.9 Dead time read with the default truncation tolerance
+--------------------------------------------------------
+
+With the default truncation tolerance the measured dead time jumped by up to
+0.3 ns from run to run of the bench. With trtol=1 it agrees within 0.01 ns
+with a run on a 10 ps step.
 
 3 Range comparator
 ==================
@@ -116,6 +212,19 @@ With identical mismatch draws an 8/1 um input pair gave 3.9 mV of sigma
 referred to FS over 16 samples, above the 3.5 mV that the landing budget
 allows. The pair was widened to 12/1 um, which gives 3.2 mV.
 
+3.5 Offset at slow NMOS, cold
+-----------------------------
+
+At sf, 1.62 V, -40 C the threshold error reached -5.3 mV (REFN = 0 V) and
+-6.1 mV (REFN = 0.3 V), against -0.7 mV at fs (comparator bench, schematic).
+At the strobe OUTP sits near VDD and OUTN about 0.5 V lower, so the two PMOS
+signal switches differ in resistance, and the strobe kickback recovers
+unevenly on the two top plates. Wider Cr switches did not move it, and
+doubling the signal switches halved it. Low-threshold signal switches of
+32/0.35 um bring it to -0.7 mV and -0.4 mV there, and within 0.81 mV at every
+corner and crossing. The offset sigma at tt fell from 3.2 mV to 1.7 mV over
+16 samples.
+
 4 Whole circuit
 ===============
 
@@ -141,3 +250,38 @@ The first whole-circuit pass never turned a unit on, because the d_cosim
 interface to Icarus passes only 32 bits a port, and index 40 lay in the upper
 half of the 64-bit inject bus. The benches now run the controller through a
 wrapper that passes the bus in two 32-bit halves.
+
+4.4 Delivered code not measured
+-------------------------------
+
+The trim figure was read from the sixth decision, whose trial code is one
+below the delivered code when the confirmation fails. The controller now
+ends the search by showing the delivered code all off and all on for two
+cycles each, and the trim figure is read there (trim_valid 37 cycles after
+the reset release).
+
+5 Drawn array
+=============
+
+5.1 Bias lines kicked through the layout
+----------------------------------------
+
+The first drawing put vbn 0.16 um from OUTP (86 fF of coupling) and the on
+bars beside vbc (68 fF). The extracted array gave 4.9 LSB of end-point INL and
+1.6 LSB of settling error at tt_1v80_27C. Grounded met1 shields on both sides
+of the bias lines, a grounded met2 plate over them and met3 input tracks cut
+the couplings to 3 fF (OUTP to vbn) and 2 fF (on to vbn).
+
+5.2 Spacing faults in the first unit
+------------------------------------
+
+The ondrv gate pad's li sat 0.085 um from the onb track (li.3), and the input
+via pad 0.125 um from the jump track (m1.2). The tracks were moved, and the
+PMOS row raised to keep Magic's 0.235 um from a poly contact to P diffusion.
+
+5.3 Blocks without a layout in the array configuration
+------------------------------------------------------
+
+In the configuration of the drawn array a listed cell without a layout fails
+the row, so array_inl first failed with "no layout yet" for the bias and the
+loads. The bench reads both in as its own subcircuits.

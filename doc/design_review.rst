@@ -107,8 +107,9 @@ layout yet.
        falling edge after it is sampled.
      - run bench: hold_error_lsb, the largest movement of any sampled level
        within 3 ns after its edge (row sample_hold); shift_register bench:
-       hold_after_reset_ns
-     - Fixed: 0.008 LSB at ss, hold of 26 ns to 27 ns
+       hold_after_reset_ns (row ring_hold_after_reset)
+     - Fixed: hold of 25.9 ns to 27.9 ns after the edge over the corners and
+       crossings (shift_register bench, schematic)
    * - 12
      - Nothing disconnected the comparator after the search, so Cs loaded the
        outputs during the passes, and array_settle left it out.
@@ -135,12 +136,164 @@ layout yet.
      - Moves counts near full scale
      - The controller changes the fraction one cycle later, while the units
        are held off.
-     - run bench hold_error_lsb; controller bench to come
-     - Fixed
+     - none yet: the run bench has one pass and never changes the fraction
+       code after level 64, so the controller's own bench must cover it
+     - Fixed in the controller, not yet exercised by any run
 
 Case 14 was found while the controller was written.
 
-2 Range fault with a shorted reference
+2 Review of the first circuit
+=============================
+
+The first whole circuit was reviewed from its netlists, from short block runs
+at one corner and at the crossings, and from one CI run. Each case below gives
+the failing case, its severity, the fix, the test or run that covers it and its
+status. The runs named are schematic runs unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The trim figure was read from the sixth decision, whose trial code is
+       one below the delivered code when the confirmation fails. One mismatch
+       sample printed +1.53 % for code 0 while code 1 was delivered.
+     - Risks full_scale_trimmed_mismatch
+     - The search ends by showing the delivered code all off for two cycles
+       and all on for two, and trim_valid rises 37 cycles after the reset
+       release. The trim figure is read from those levels, and the sixth
+       decision's trial code is printed as confirm_code.
+     - pytest test_failed_confirmation_reads_the_delivered_code; trim and run
+       benches
+     - @@R1
+   * - R2
+     - Devices copied with m in ramp_bias got one mismatch draw with a single
+       device's sigma, so the untrimmed full scale spread from -9 % to +31 %
+       over 8 samples.
+     - Risks full_scale_trimmed_mismatch
+     - Every copied device carries mult beside m. The trim bits deliver into
+       vbn, a grounded-gate copy switch gives the PMOS diode the cells' drain
+       voltage, and the reference mirror is self-cascoded with its lower
+       devices lifted out of the knee.
+     - bias bench, 8 samples at tt (rows trim_headroom_top_mismatch and trim_headroom_bottom_mismatch); trim bench, 8 samples
+     - Fixed: untrimmed error +5.2 % to +12.2 % over 8 samples at tt
+       (sigma 2.2 % of full scale), against -18 % to +49 % before (bias
+       bench, schematic)
+   * - R3
+     - The run bench took 24 to 26 CPU minutes a corner against its 40-minute
+       wall limit, and timed out on a loaded machine.
+     - Risks every run row in CI
+     - The ring fell from 1,024 to 720 devices and the clock from 40 to 28.
+       The drawn array brings about 3,600 coupling capacitors of its own.
+     - CPU time of each run in the CI report, README section 6
+     - Open: about 25 CPU minutes at tt_1v80_27C with the drawn array
+       (schematic ring, extracted array, KLU). Looser vntol and abstol gained
+       3 %, and the gear method lost 32 %. The whole circuit holds about
+       1,600 MOSFETs, so the 10-minute aim needs a further cut of the circuit
+       or the sequence
+   * - R4
+     - At ss_1v62_m40C the steering pair broke before it made when a unit
+       turned on, because the first inverter pulled down through a short
+       device. The common source fell by 0.21 V and the output moved the
+       wrong way by 0.28 mV.
+     - Risks array_settling
+     - The first inverter of every unit and fraction cell pulls down through
+       a 0.6 um device as the second does, so each switch gate rises before
+       the other falls.
+     - array_settle at every corner, row switch_crossing_dip (at most 50 mV)
+     - @@R4
+   * - R5
+     - The ring unit had 16 transistors where two-phase six-transistor units
+       were asked for, so the ring held 1,024 devices.
+     - Risks the run bench's time, departs from the plan
+     - An 11-device unit: a PMOS master and an lvt NMOS slave pass device,
+       two inverters, a keeper and four control devices, with the reset and
+       preset rails shared by the ring. A six-device unit with its controls
+       failed at ss_1v62_m40C (design notes, 2.4 to 2.6).
+     - shift_register bench at every corner and crossing; run bench
+     - Fixed with 11 devices: no fill, preset or reset error at the three
+       corners and seven crossings, hold of 25.9 ns to 27.9 ns after a reset
+       (shift_register bench, schematic)
+   * - R6
+     - The trim range ran out at ss, 1.62 V, -40 C with low resistors, where
+       code 31 stood only 2.8 % above the threshold, because the mirrors ran
+       at unequal drain voltages.
+     - Risks full_scale_trimmed and range_fault at a crossing
+     - The trim cells run at the diode's drain voltage (see R2), so the
+       mirror ratio holds within 0.6 % at every corner.
+     - bias bench at every corner and crossing (trim headroom at both ends)
+     - @@R6
+   * - R7
+     - The array rows were judged only at trim code 16, while the least
+       headroom lies at the ends of the trim.
+     - Risks array_settling and array_inl
+     - array_settle and array_inl take the trim code as a parameter and run
+       at codes 0 and 31, printing the worse end as the row's figure.
+     - array_settle and array_inl at every corner
+     - @@R7
+   * - R8
+     - The dead time was measured between ph1 and ph2 only, while ph1b and
+       ph2b moved one stage later, and the ring's wrap net had no wire load.
+     - Risks a race in the ring
+     - The rebuilt unit uses PH1B and PH2 only, so the clock drives just those
+       two lines and takes its feedback from them. The bench measures their
+       gap in both orders at half supply. The wrap net has 80 fF and a
+       two-inverter buffer.
+     - shift_register bench at every corner and crossing
+     - Fixed: dead time 0.55 ns to 1.33 ns over the corners and crossings
+       (shift_register bench, rows ring_dead_time_min and ring_dead_time_max
+       in CI)
+   * - R9
+     - The comparator's threshold error reached -6.5 mV (REFN = 0 V) and
+       -7.0 mV (REFN = 0.3 V) at sf, 1.62 V, -40 C. At the strobe OUTP sits
+       near VDD and OUTN about 0.5 V lower, so the two PMOS signal switches
+       differed in resistance, and the strobe kickback recovered unevenly on
+       the two top plates.
+     - Risks full_scale_trimmed at a crossing
+     - The signal switches are low-threshold PMOS of 32/0.35 um.
+     - comparator bench at every corner and crossing (``make crossings``)
+     - Fixed: -0.69 mV and -0.38 mV at sf, 1.62 V, -40 C, and within
+       +-0.81 mV at every corner and crossing; offset sigma at tt 1.67 mV
+       over 16 samples, from 3.22 mV
+   * - R10
+     - The tests of ramp_levels.py passed wrong implementations: a reversed
+       bit order, range_fault stuck at 1, the delay of the last step, the
+       hold error at the last edge only or over 6 ns, and a wrong power
+       window. Bad inputs such as a wrong number of decisions, a missing reset
+       release or trim_valid, time running backwards, a shorted reference and
+       an unset SIGNOFF_VDD were not tested.
+     - Risks every figure of the run and trim benches
+     - Known-answer cases with unequal values in both orders, and a must-fail
+       case for each bad input.
+     - pytest, tests/test_ramp_levels.py. Each of the edits listed was applied
+       to a copy of the module once, and the tests failed for each.
+     - Fixed
+   * - R11
+     - Figures and claims without their run: the hold of case 11 came from a
+       bench that CI does not run, case 14 was marked fixed through a row
+       whose run never changes the fraction code, case 3's landing named no
+       run, and the README's IREF level, common mode and full scale named no
+       run.
+     - Minor, misleads the reader
+     - Every figure now names its run, and each case names only the test
+       that exercises it.
+     - README and this table
+     - @@R11
+   * - R12
+     - ``make run`` needed matplotlib, which nothing installed.
+     - Minor
+     - ``make setup`` installs the Python packages, and ``make run`` and
+       ``make test`` call it.
+     - ``make run`` in a fresh clone
+     - Fixed
+
+3 Range fault with a shorted reference
 ======================================
 
 ``make refshort`` runs the trim bench at tt_1v80_27C with V(REFP) = V(REFN),
