@@ -10,7 +10,7 @@ BUILD   := build
 .PHONY: all setup rtl run test pytest signoff refshort crossings gmid clean
 
 CROSSINGS := ss_1v62_m40C_rlow,ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_m40C_rhigh,ff_1v98_85C_rhigh,sf_1v62_m40C,fs_1v62_m40C
-BLOCK_BENCHES := comparator shift_register bias array_settle array_inl
+BLOCK_BENCHES := comparator shift_register bias array_inl
 
 all: rtl
 

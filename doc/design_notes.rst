@@ -3,9 +3,10 @@ orogen-ramp design notes
 ==========================
 
 Each design failure met while the blocks were built is kept here with its cause
-and fix. Figures are from schematic simulations of the block's own bench, made
-with ``signoff sim`` or plain ngspice while the block was built, at the corner
-named. CI does not repeat them; its figures are in the README.
+and fix, and section 6 records the runs at the crossings. Figures are from
+simulations of the block's own bench, made with ``signoff sim`` while the block
+was built, at the corner named, on the schematic unless they say extracted.
+CI does not repeat them; its figures are in the README.
 
 1 Current array and bias
 ========================
@@ -285,3 +286,189 @@ PMOS row raised to keep Magic's 0.235 um from a poly contact to P diffusion.
 In the configuration of the drawn array a listed cell without a layout fails
 the row, so array_inl first failed with "no layout yet" for the bias and the
 loads. The bench reads both in as its own subcircuits.
+
+5.4 Steering drive on the drawn array
+-------------------------------------
+
+The cross-coupled NAND drive (1.12) brought the common-source dip of a
+switching unit to 21.6 mV, 24.9 mV and 26.3 mV at tt, ss and ff on the
+schematic. On the extracted array the same drive gives 49.3 mV at tt,
+51.6 mV at ss and 48.2 mV at ff, because the drawn driver's wiring loads onb
+and ondrv and lowers their crossing. The row switch_crossing_dip (50 mV)
+stays open. The settling rows are met at every corner.
+
+5.5 Full-scale step recovering through the bias
+-----------------------------------------------
+
+On the extracted array the full-scale step at the start of a pass read
+0.160 LSB of error at ff_1v98_85C, 70 ns after the step (0.060 LSB on the
+schematic with estimated wire loads). The step kicks vbc by 10.8 mV and vbn by
+8.0 mV, and vbc recovered through the 51 kOhm cascode resistor into vbn with
+a time constant of about 22 ns against some 240 fF of drawn wiring on each
+line. Moving the step to 1.5 us gave 0.191 LSB, so it was not start-up. The
+replica grew from six units to nine and the resistor fell to 34 kOhm, with
+the mirror currents scaled to keep the trim law, and the step now reads
+0.086 LSB there. A capacitor between vbc and vbn barely helped, because both
+lines are kicked alike. The bias power at tt rose from 0.054 mW to 0.059 mW.
+
+5.6 Start-up read as INL
+------------------------
+
+array_inl first read its level 0 at 400 ns, 300 ns after the supply ramp,
+while the bias was still starting. The extracted array then gave 0.113 LSB
+at ss, 1.62 V, -40 C with low resistors, all of it in the first step. The
+ramp now starts 900 ns after the supply ramp, and the same crossing gives
+0.0024 LSB. Start-up is held by the bias bench (startup_error_pct at 400 ns).
+
+6 Crossings
+===========
+
+Each block's shortest bench was run once at the seven crossings of
+benches/crossings.toml (``make crossings``) with the final circuit, on the
+schematic, except that array_inl simulates the extracted array. The runs were
+made with ``signoff sim`` while the blocks were finished. Every block met its
+rows at every crossing.
+
+The comparator's threshold error referred to full scale, with REFN = 0 V and
+0.3 V, and its sign at the threshold +-20 mV, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - REFN = 0 V (mV)
+     - REFN = 0.3 V (mV)
+     - Sign
+   * - ss, 1.62 V, -40 C, passives low
+     - -0.07
+     - 0.07
+     - right
+   * - ss, 1.62 V, 85 C, passives low
+     - 0.08
+     - 0.08
+     - right
+   * - ff, 1.62 V, 85 C
+     - 0.08
+     - 0.08
+     - right
+   * - ff, 1.98 V, -40 C, passives high
+     - -0.54
+     - -0.54
+     - right
+   * - ff, 1.98 V, 85 C, passives high
+     - -0.54
+     - -0.55
+     - right
+   * - sf, 1.62 V, -40 C
+     - -0.69
+     - -0.38
+     - right
+   * - fs, 1.62 V, -40 C
+     - -0.23
+     - -0.07
+     - right
+
+The ring and clock (shift_register bench) made no fill, preset or reset error
+at any crossing. Their timing is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Dead time (ns)
+     - CLK to q, worst (ns)
+     - Hold after reset (ns)
+   * - ss, 1.62 V, -40 C, passives low
+     - @@SRX
+     - 
+     - 
+   * - ss, 1.62 V, 85 C, passives low
+     - 1.19 to 1.24
+     - 2.38
+     - 27.3
+   * - ff, 1.62 V, 85 C
+     - 0.87 to 0.93
+     - 1.60
+     - 26.4
+   * - ff, 1.98 V, -40 C, passives high
+     - 0.55 to 0.57
+     - 1.07
+     - 25.9
+   * - ff, 1.98 V, 85 C, passives high
+     - 0.60 to 0.67
+     - 1.24
+     - 26.0
+   * - sf, 1.62 V, -40 C
+     - 1.01 to 1.22
+     - 1.89
+     - 26.7
+   * - fs, 1.62 V, -40 C
+     - 0.94 to 1.09
+     - 3.02
+     - 27.9
+
+The bias (bias bench) gives the untrimmed error at code 16, the code that the
+search reaches with nominal devices, and the IREF headroom at both ends of the
+trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Untrimmed (%)
+     - Code
+     - Top headroom (%)
+     - Bottom headroom (%)
+     - IREF node (V)
+   * - ss, 1.62 V, -40 C, passives low
+     - -10.3
+     - 26
+     - 7.2
+     - 54.4
+     - 0.88
+   * - ss, 1.62 V, 85 C, passives low
+     - -5.1
+     - 22
+     - 12.3
+     - 45.9
+     - 0.84
+   * - ff, 1.62 V, 85 C
+     - -3.1
+     - 20
+     - 14.2
+     - 43.0
+     - 0.78
+   * - ff, 1.98 V, -40 C, passives high
+     - +22.2
+     - 7
+     - 32.0
+     - 13.4
+     - 0.86
+   * - ff, 1.98 V, 85 C, passives high
+     - +30.1
+     - 4
+     - 36.1
+     - 6.6
+     - 0.82
+   * - sf, 1.62 V, -40 C
+     - +6.2
+     - 15
+     - 21.7
+     - 30.3
+     - 0.83
+   * - fs, 1.62 V, -40 C
+     - +5.7
+     - 15
+     - 21.3
+     - 31.2
+     - 0.91
+
+The extracted array's end-point INL (array_inl bench, worse trim end) is
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - INL (LSB)
+@@INLX

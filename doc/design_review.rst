@@ -8,9 +8,9 @@ orogen-ramp design review
 The plan was reviewed before design work by reviewers who had no part in it, and
 again later from the plan and the specification alone. Each finding below gives
 the failing case, its severity, the fix, the test or run that covers it and its
-status. Figures come from the CI run of the configuration signoff/ramp.toml
-on the schematic with estimated wire loads; none comes from an extracted
-layout yet.
+status. Figures come from the last CI run of the configuration
+signoff/ramp.toml, which simulates the extracted array and every other block
+from its schematic, unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -38,22 +38,24 @@ layout yet.
      - Inputs start_index and start_fraction and a one-pass mode in the
        controller.
      - run bench, one pass at index 40 and F = 5, every corner
-     - Covered: steps 0.979 to 1.000 LSB over the corners
+     - Covered: steps 0.934 to 1.011 LSB over the corners (CI run)
    * - 3
      - The trim bench mixed F = 7 and F = 0 levels and read +1.37 % too much.
      - Risks full_scale_trimmed_mismatch
-     - Full scale from the sixth decision's two settled levels, at one code
-       and one fraction code.
-     - trim bench prints level_off_v and level_on_v of the sixth decision;
-       run and trim agree at tt (+4.40 % and +4.41 %)
-     - Covered
+     - Full scale from two settled levels at one code and one fraction code,
+       now those of the delivered code (case R1).
+     - trim bench prints level_off_v and level_on_v of the delivered code;
+       the run bench prints shown_fs_excess_pct from the same levels beside
+       fs_excess_pct from the pass
+     - Covered: +4.19 % shown and +4.15 % from the pass at tt (run bench,
+       CI run)
    * - 4
      - Half the load mismatch went into the landing when only OUTN was
        compared.
      - Risks full_scale_trimmed_mismatch
      - The two-state comparison measures FS itself. Loads are 1.41 um wide.
      - full_scale_trimmed_mismatch, 8 samples with load mismatch
-     - Covered: +1.53 % to +4.77 %
+     - Covered: +3.12 % to +4.96 % (CI run)
    * - 5
      - The offset budget assumed a front-end gain of 2, and a passive front
        end gives at most 1.31.
@@ -61,7 +63,7 @@ layout yet.
      - Offset referred to FS through the real gain (0.63 at tt). The input
        pair was widened to 12/1 um.
      - comparator bench, 16 samples (comparator_offset); trim mismatch row
-     - Covered: sigma 3.22 mV referred to FS
+     - Covered: sigma 1.67 mV referred to FS (CI run)
    * - 6
      - With REFP = REFN the search ended at code 0 and nothing was flagged.
      - Minor
@@ -76,7 +78,7 @@ layout yet.
      - Recounted; CI prints its wall time and the README records each bench's
        CPU time.
      - .ci/run wall time; README section 6
-     - Covered: 32.0 minutes on 8 cores
+     - Not met: 49.7 minutes on 8 cores in the last CI run (case R3)
    * - 8
      - Dead time and gate delays put the output step about 5 ns after the
        falling edge at ss.
@@ -84,14 +86,14 @@ layout yet.
      - Dead time 0.5 to 1.5 ns; step within 4.5 ns at ss.
      - run bench prints step_delay_ns at every corner (row step_delay, edge
        to a tenth of the step)
-     - Covered: 2.80 ns at ss
+     - Covered: 3.37 ns at ss (CI run)
    * - 9
      - The code-16 full scale sat 0.12 % under the threshold at tt and the
        trim range was off-centre.
      - Minor
      - Unit current 1.69 uA at t = 1.
      - run bench prints trim_code at every corner
-     - Covered: codes 13, 11 and 18 at tt, ss and ff
+     - Covered: codes 13, 9 and 20 at tt, ss and ff (CI run)
    * - 10
      - Equation 7 of the DDEM paper, as printed in the copy used here, does not
        match the averaged-output spread.
@@ -117,7 +119,7 @@ layout yet.
      - Input cmp_enable opens PMOS series switches after the search. The
        array_settle deck holds the comparator in its pass state.
      - array_settle bench with the comparator instance
-     - Fixed: 0.036 LSB at ss
+     - Fixed: 0.086 LSB at ss and ff (CI run, extracted array)
    * - 13
      - The reference's absolute levels were undefined, and a ground-referred
        1.0 V reference might not be passed at ss, 1.62 V, -40 C.
@@ -128,7 +130,7 @@ layout yet.
      - comparator bench at both ends of the range (offset_mv with REFN = 0 V,
        offset_mid_mv with REFN = 0.3 V) at every corner; trim bench with
        REFN = 0 V at ss_1v62_m40C (row full_scale_trimmed_ground_reference)
-     - Fixed: -3.23 mV and -3.38 mV at ss; +5.04 % landing
+     - Fixed: -0.80 mV and -0.63 mV at ss; +6.09 % landing (CI run)
    * - 14
      - The fraction code for a new pass changed on the rising edge at which
        the host samples level 64 of the previous pass, with the same hazard
@@ -171,7 +173,8 @@ status. The runs named are schematic runs unless they say extracted.
        decision's trial code is printed as confirm_code.
      - pytest test_failed_confirmation_reads_the_delivered_code; trim and run
        benches
-     - @@R1
+     - Fixed: trim_valid at 37 cycles at every corner; landing +3.12 % to
+       +4.96 % over 8 samples (trim bench, CI run, extracted array)
    * - R2
      - Devices copied with m in ramp_bias got one mismatch draw with a single
        device's sigma, so the untrimmed full scale spread from -9 % to +31 %
@@ -207,7 +210,11 @@ status. The runs named are schematic runs unless they say extracted.
        a 0.6 um device as the second does, so each switch gate rises before
        the other falls.
      - array_settle at every corner, row switch_crossing_dip (at most 50 mV)
-     - @@R4
+     - Open: the dip fell from 200 mV to 410 mV to 21.6 mV to 26.3 mV on the
+       schematic, but the extracted array gives 49.3 mV, 51.6 mV and 48.2 mV
+       at tt, ss and ff against the 50 mV row, which stands in
+       signoff/pending. array_settling is met at every corner (0.069 LSB to
+       0.086 LSB, CI run, extracted array)
    * - R5
      - The ring unit had 16 transistors where two-phase six-transistor units
        were asked for, so the ring held 1,024 devices.
@@ -228,7 +235,8 @@ status. The runs named are schematic runs unless they say extracted.
      - The trim cells run at the diode's drain voltage (see R2), so the
        mirror ratio holds within 0.6 % at every corner.
      - bias bench at every corner and crossing (trim headroom at both ends)
-     - @@R6
+     - Fixed: at least 7.2 % of top and 6.6 % of bottom headroom at every
+       corner and crossing (bias bench, schematic), codes 4 to 26
    * - R7
      - The array rows were judged only at trim code 16, while the least
        headroom lies at the ends of the trim.
@@ -236,7 +244,8 @@ status. The runs named are schematic runs unless they say extracted.
      - array_settle and array_inl take the trim code as a parameter and run
        at codes 0 and 31, printing the worse end as the row's figure.
      - array_settle and array_inl at every corner
-     - @@R7
+     - Fixed: array_settle 0.069 LSB to 0.086 LSB and array_inl 0.0030 LSB
+       to 0.0065 LSB, worse end, every corner (CI run, extracted array)
    * - R8
      - The dead time was measured between ph1 and ph2 only, while ph1b and
        ph2b moved one stage later, and the ring's wrap net had no wire load.
@@ -284,7 +293,7 @@ status. The runs named are schematic runs unless they say extracted.
      - Every figure now names its run, and each case names only the test
        that exercises it.
      - README and this table
-     - @@R11
+     - Fixed
    * - R12
      - ``make run`` needed matplotlib, which nothing installed.
      - Minor
