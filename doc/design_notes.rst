@@ -379,9 +379,9 @@ at any crossing. Their timing is given below.
      - CLK to q, worst (ns)
      - Hold after reset (ns)
    * - ss, 1.62 V, -40 C, passives low
-     - @@SRX
-     - 
-     - 
+     - 1.15 to 1.33
+     - 2.76
+     - 27.6
    * - ss, 1.62 V, 85 C, passives low
      - 1.19 to 1.24
      - 2.38
@@ -471,4 +471,17 @@ given below.
 
    * - Crossing
      - INL (LSB)
-@@INLX
+   * - ss, 1.62 V, -40 C, passives low
+     - 0.0024
+   * - ss, 1.62 V, 85 C, passives low
+     - 0.0025
+   * - ff, 1.62 V, 85 C
+     - 0.0027
+   * - ff, 1.98 V, -40 C, passives high
+     - 0.0067
+   * - ff, 1.98 V, 85 C, passives high
+     - 0.0082
+   * - sf, 1.62 V, -40 C
+     - 0.0042
+   * - fs, 1.62 V, -40 C
+     - 0.0049

@@ -305,10 +305,13 @@ status. The runs named are schematic runs unless they say extracted.
 3 Range fault with a shorted reference
 ======================================
 
-``make refshort`` runs the trim bench at tt_1v80_27C with V(REFP) = V(REFN),
-nominal devices, on the schematic. It was run once, in 8.5 CPU minutes. Every
-decision reached the threshold, the confirming decision at code 0 did too, and
-the search ended at code 0 with range_fault high, 33 cycles after the reset
-release. The full scale at code 0 read from the sixth decision was 0.819 V
-(levels -0.414 V and +0.404 V), which a host would otherwise have taken as a
-valid, undersized stimulus.
+``make refshort`` runs the trim bench at tt_1v80_27C with V(REFP) = V(REFN)
+= 0 V and nominal devices, with the extracted array and every other block from
+its schematic. It was last run on the final circuit, in about 12 minutes of
+wall time. Every decision reached the threshold, the confirming decision at
+code 0 did too, and the search ended at code 0 with range_fault high,
+37 cycles after the reset release. The full scale of code 0, shown before
+trim_valid, was 0.814 V (levels -0.412 V and +0.402 V), which a host would
+otherwise have taken as a valid, undersized stimulus. The bench prints no
+full-scale error when the reference is shorted, so signoff reports the
+ground-reference row of this deck as not measured in that run, as expected.

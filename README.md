@@ -44,7 +44,7 @@ The table below gives the main figures at tt_1v80_27C. Each comes from the CI ru
 | Comparator offset sigma referred to FS, 16 samples | printed | 1.67 mV | comparator | none |
 | Area of the drawn array | printed | 9,779 um2 | array.toml | drawn |
 
-The plot below is from the run bench at tt_1v80_27C, run by `make run` with the extracted array.
+The plot below is from the run bench at tt_1v80_27C in the last CI run, with the extracted array, drawn by doc/plot_ramp.py as `make run` draws it.
 
 ![Range search and one pass](doc/ramp_run.png)
 
@@ -54,7 +54,7 @@ Two commands cover normal work. Both install the Python packages that they use (
 
 | Command | What it does |
 |---|---|
-| `make run` | Runs the whole circuit at tt_1v80_27C (reset, range search, one pass at index 40 and fraction 5) and plots the ramp to doc/ramp_run.png, in about 30 minutes on a quiet machine (the run bench took 25 CPU minutes at tt_1v80_27C while the circuit was finished) |
+| `make run` | Runs the whole circuit at tt_1v80_27C (reset, range search, one pass at index 40 and fraction 5) and plots the ramp to doc/ramp_run.png, in about 30 minutes (the run bench took 30.8 minutes at tt_1v80_27C in the last CI run, on a machine loaded to about 10 on 8 cores) |
 | `make test` | What CI runs: pytest on the measurement code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole |
 
 The project needs ngspice 45 with d_cosim and libvvp, Icarus Verilog 13, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. While a row stands in signoff/pending, `signoff run` ends with SIGNOFF OPEN.
@@ -75,7 +75,7 @@ The analog core, ramp_top, has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
-| IREF | input | Reference current sunk by the IP, 10 uA; the node sits at 0.78 V to 0.91 V over the three corners (bias bench, schematic) |
+| IREF | input | Reference current sunk by the IP, 10 uA; the node sits at 0.78 V to 0.91 V over the three corners (bias bench, CI run) |
 | REFP, REFN | input | Host ADC reference, V(REFP) - V(REFN) = 1.0 V, V(REFN) from 0 V to 0.3 V, rising with or after VDD |
 | OUTP, OUTN | output | Differential stimulus, 1 pF each, common mode 1.54 V at tt_1v80_27C (run bench) |
 | CLK | input | 20 MHz clock |
@@ -132,7 +132,7 @@ The comparator is not trimmed. Its threshold error referred to full scale is wit
 
 The unit array is drawn by layout/ramp_array.py with gdstk and built by `make layout`. Sixty-four units sit on a 10.52 um by 7.82 um pitch inside a ring of 36 dummies, with the three fraction cells in a row below. The order that maps ring position to array site is chosen from the largest end-point INL over all 64 rotations of the cyclic sequence under a gradient of 1 LSB a pitch in x and in y. The order drawn gives 4.50 LSB, against 64.00 LSB for row-major and for snake order, whose gradients turn periodic along the sequence. vbn and vbc run between grounded met1 shields under a grounded met2 plate, and every on input has its own met3 track to the edge.
 
-The drawn array (signoff/array.toml) covers 9,779 um2 and carries 1,888 fF of extracted wiring capacitance in all. It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (CI run). The loads, the bias, the ring, the clock and the comparator are not drawn yet. Their area is estimated at about 6,000 um2, by counting their devices at the drawn array's density of about 4.6 um2 a device and adding the comparator's six MIM plates (about 620 um2), so the IP should fit in about 16,000 um2 once drawn. This is a hand estimate, not a drawing. The VSS drop along the array's rails is estimated by hand at 0.09 mV at 137 uA (met1 at 0.125 Ohm a square, rails only).
+The drawn array (signoff/array.toml) covers 9,779 um2 and carries 1,888 fF of extracted wiring capacitance in all. It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (CI run). The loads, the bias, the ring, the clock and the comparator are not drawn yet. Their area is estimated at about 6,000 um2, by counting their devices at the drawn array's density of about 4.6 um2 a device and adding the comparator's six MIM plates (about 620 um2), so the IP should fit in about 16,000 um2 once drawn. This is a hand estimate, not a drawing. The VSS drop along the array's rails is estimated by hand at about 0.1 mV at 137 uA (met1 at 0.125 Ohm a square, rails only), under the 0.3 mV that the linearity budget allows.
 
 ![Drawn array](doc/ramp_array.png)
 
