@@ -147,10 +147,11 @@ Case 14 was found while the controller was written.
 2 Review of the first circuit
 =============================
 
-The first whole circuit was reviewed from its netlists, from short block runs
-at one corner and at the crossings, and from one CI run. Each case below gives
-the failing case, its severity, the fix, the test or run that covers it and its
-status. The runs named are schematic runs unless they say extracted.
+The cases below were found in the netlists of the first whole circuit, in
+short block runs at one corner and at the crossings, and in one CI run. Each
+gives the failing case, its severity, the fix, the test or run that covers it
+and its status. A CI run simulates the extracted array and every other block
+from its schematic. Other runs are schematic unless they say extracted.
 
 .. list-table::
    :header-rows: 1

@@ -165,7 +165,7 @@ Every figure in the table below comes from the CI run of signoff/ramp.toml, with
 | Comparator threshold error, REFN = 0.3 V (mV of FS) | +-10 | -0.22 | -0.63 | 0.08 |
 | Comparator sign at threshold +-20 mV | right | right | right | right |
 
-With mismatch (8 samples at tt_1v80_27C, loads, bias and comparator included) the search lands between +3.12 % and +4.96 %, and the trim keeps at least 20.6 % of IREF headroom at the top and 23.1 % at the bottom. With a ground-referred reference (REFN = 0 V, REFP = 1.0 V) at ss_1v62_m40C it lands at +6.09 %. The planted faults are caught: unit 37 drawn with its steering drains swapped raises array_inl to about 2 LSB (signoff/ramp.toml), and the missing via on the half fraction cell's output fails LVS (signoff/array.toml).
+With mismatch (8 samples at tt_1v80_27C, loads, bias and comparator included) the search lands between +3.12 % and +4.96 %, and the trim keeps at least 20.6 % of IREF headroom at the top and 23.1 % at the bottom. With a ground-referred reference (REFN = 0 V, REFP = 1.0 V) at ss_1v62_m40C it lands at +6.09 %. The planted faults are caught: unit 37 drawn with its steering drains swapped fails array_inl in the faults check of signoff/ramp.toml (1.97 LSB at every corner in a separate extracted run made while the fault was aimed at the layout script; the CI report gives no figure), and the missing via on the half fraction cell's output fails LVS in the faults check of signoff/array.toml (CI run).
 
 The table uses the extracted array in every row, as the run folders' netlists show; signoff's own table calls these rows schematic, because the configuration is of kind models and every other block is a schematic.
 
