@@ -7,7 +7,7 @@ CORNER  ?= tt_1v80_27C
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all setup rtl run test pytest signoff refshort crossings gmid clean
+.PHONY: all setup rtl run test pytest signoff refshort crossings flow logic gmid clean
 
 CROSSINGS := ss_1v62_m40C_rlow,ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_m40C_rhigh,ff_1v98_85C_rhigh,sf_1v62_m40C,fs_1v62_m40C
 BLOCK_BENCHES := comparator shift_register bias array_inl
@@ -80,6 +80,16 @@ refshort: rtl layout
 # process ranges, recorded in doc/design_notes.rst.
 crossings: rtl layout
 	signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossings
+
+# Controller alone: its self-checking bench and reset test, and the stock
+# OpenROAD flow at the slow and fast corners.
+logic:
+	mkdir -p $(BUILD)/logic
+	SIGNOFF_DIR=$(abspath $(BUILD)/logic) $(PYTHON) benches/logic.py
+
+flow:
+	mkdir -p $(BUILD)/flow
+	SIGNOFF_DIR=$(abspath $(BUILD)/flow) $(PYTHON) benches/flow.py
 
 gmid:
 	$(PYTHON) sizing/gmid.py

@@ -26,7 +26,11 @@ ramp run: reset, range search and one pass at index 40, fraction 5
 * 2.1 us, pass from 2.1 us, last level sampled at 5.4 us.
 * KLU and a 2 ns step ceiling: a 0.2 ns ceiling took over an hour of CPU for
 * the run. Edges still get short steps from their breakpoints.
-.option klu
+* chgtol at 1 pC lets the truncation-error control stop chasing the charge of
+* femtofarad nodes at every clock edge. It halved the run's Newton
+* iterations at tt_1v80_27C, and every figure moved by less than 0.001 LSB,
+* 0.001 % of full scale or 0.03 ns.
+.option klu chgtol=1e-12
 .tran 0.2n 5.46u 0 2n
 
 .end

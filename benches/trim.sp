@@ -25,7 +25,9 @@ ramp trim: reset and range search
 * code valid at 2.1 us.
 * KLU and a 2 ns step ceiling: a 0.2 ns ceiling took over an hour of CPU for
 * the run. Edges still get short steps from their breakpoints.
-.option klu
+* chgtol at 1 pC, as in the run deck: it took the search at tt_1v80_27C from
+* 654 to 297 CPU seconds and moved the landing by 0.001 % of full scale.
+.option klu chgtol=1e-12
 .tran 0.2n 2.16u 0 2n
 
 .end

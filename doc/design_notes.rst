@@ -485,3 +485,40 @@ given below.
      - 0.0042
    * - fs, 1.62 V, -40 C
      - 0.0049
+
+7 Model and host
+================
+
+7.1 Slow operating points for the transistor ramp
+-------------------------------------------------
+
+The first agree deck stepped the thermometer count in a .dc sweep with the
+real loads. Nearly every level fell back to gmin stepping, and the 65 levels
+took 13,631 Newton iterations and 149 CPU seconds at tt_1v80_27C (extracted
+array). A transient staircase that holds each level gives the same levels in
+about a third of the time, so agree now uses it. The characterisation keeps
+.dc sweeps, because with both outputs held by sources they converge in about
+36 iterations a point.
+
+7.2 Unsettled levels in the comparison
+--------------------------------------
+
+With a 10 ns hold, a level still moved by up to 0.019 LSB in the last 3 ns
+before it was read, and agree gave 0.029 LSB to 0.032 LSB over the corners,
+mostly from settling. The hold is now 25 ns.
+
+7.3 Fraction cells below their weights
+--------------------------------------
+
+The characterisation at tt_1v80_27C gives fraction currents of 0.1105, 0.2267
+and 0.4733 of a unit in place of 1/8, 1/4 and 1/2 (extracted array). The
+series source devices do not divide exactly, because the upper devices' sources
+sit above ground and body effect lowers their current. The largest gap between
+levels within a step is then 0.19 of a unit (0.76 ADC LSB) against 0.125. With
+nominal devices every index point gives the same levels, nothing dithers them,
+and the model's INL estimate error is 0.73 ADC LSB. A ramp of ideal weights
+and the same full scale gives 0.51 ADC LSB in the same Python code. With
+mismatch the index points dither the levels, and the 40 samples give 0.17 ADC
+LSB to 0.43 ADC LSB (model bench, ``signoff sim``). The cells are kept as they
+are, and the row model_inl_error_nominal holds the nominal figure under
+1.0 ADC LSB.
