@@ -336,6 +336,88 @@ bsel63  sel63  0     v = v(vddd) * min(max(23 - v(code) + 1, 0), 1)
 xdp63   on63   sel63  vddd  vddd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
 xdn63   on63   sel63  0     0     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
+* Breakpoints every 10 ps for 3 ns after unit 40's two switching edges. With
+* only the 1 ns step ceiling the bench read the common-source dip up to 15 mV
+* low against a run resolved to 10 ps, because the dip lasts a few hundred
+* picoseconds.
+vgrid  grid  0     pwl(0 0 500.00n 0 500.01n 1m 500.02n 0 500.03n 1m 500.04n 0 
++ 500.05n 1m 500.06n 0 500.07n 1m 500.08n 0 500.09n 1m 500.10n 0 500.11n 1m 500.12n 0 
++ 500.13n 1m 500.14n 0 500.15n 1m 500.16n 0 500.17n 1m 500.18n 0 500.19n 1m 500.20n 0 
++ 500.21n 1m 500.22n 0 500.23n 1m 500.24n 0 500.25n 1m 500.26n 0 500.27n 1m 500.28n 0 
++ 500.29n 1m 500.30n 0 500.31n 1m 500.32n 0 500.33n 1m 500.34n 0 500.35n 1m 500.36n 0 
++ 500.37n 1m 500.38n 0 500.39n 1m 500.40n 0 500.41n 1m 500.42n 0 500.43n 1m 500.44n 0 
++ 500.45n 1m 500.46n 0 500.47n 1m 500.48n 0 500.49n 1m 500.50n 0 500.51n 1m 500.52n 0 
++ 500.53n 1m 500.54n 0 500.55n 1m 500.56n 0 500.57n 1m 500.58n 0 500.59n 1m 500.60n 0 
++ 500.61n 1m 500.62n 0 500.63n 1m 500.64n 0 500.65n 1m 500.66n 0 500.67n 1m 500.68n 0 
++ 500.69n 1m 500.70n 0 500.71n 1m 500.72n 0 500.73n 1m 500.74n 0 500.75n 1m 500.76n 0 
++ 500.77n 1m 500.78n 0 500.79n 1m 500.80n 0 500.81n 1m 500.82n 0 500.83n 1m 500.84n 0 
++ 500.85n 1m 500.86n 0 500.87n 1m 500.88n 0 500.89n 1m 500.90n 0 500.91n 1m 500.92n 0 
++ 500.93n 1m 500.94n 0 500.95n 1m 500.96n 0 500.97n 1m 500.98n 0 500.99n 1m 501.00n 0 
++ 501.01n 1m 501.02n 0 501.03n 1m 501.04n 0 501.05n 1m 501.06n 0 501.07n 1m 501.08n 0 
++ 501.09n 1m 501.10n 0 501.11n 1m 501.12n 0 501.13n 1m 501.14n 0 501.15n 1m 501.16n 0 
++ 501.17n 1m 501.18n 0 501.19n 1m 501.20n 0 501.21n 1m 501.22n 0 501.23n 1m 501.24n 0 
++ 501.25n 1m 501.26n 0 501.27n 1m 501.28n 0 501.29n 1m 501.30n 0 501.31n 1m 501.32n 0 
++ 501.33n 1m 501.34n 0 501.35n 1m 501.36n 0 501.37n 1m 501.38n 0 501.39n 1m 501.40n 0 
++ 501.41n 1m 501.42n 0 501.43n 1m 501.44n 0 501.45n 1m 501.46n 0 501.47n 1m 501.48n 0 
++ 501.49n 1m 501.50n 0 501.51n 1m 501.52n 0 501.53n 1m 501.54n 0 501.55n 1m 501.56n 0 
++ 501.57n 1m 501.58n 0 501.59n 1m 501.60n 0 501.61n 1m 501.62n 0 501.63n 1m 501.64n 0 
++ 501.65n 1m 501.66n 0 501.67n 1m 501.68n 0 501.69n 1m 501.70n 0 501.71n 1m 501.72n 0 
++ 501.73n 1m 501.74n 0 501.75n 1m 501.76n 0 501.77n 1m 501.78n 0 501.79n 1m 501.80n 0 
++ 501.81n 1m 501.82n 0 501.83n 1m 501.84n 0 501.85n 1m 501.86n 0 501.87n 1m 501.88n 0 
++ 501.89n 1m 501.90n 0 501.91n 1m 501.92n 0 501.93n 1m 501.94n 0 501.95n 1m 501.96n 0 
++ 501.97n 1m 501.98n 0 501.99n 1m 502.00n 0 502.01n 1m 502.02n 0 502.03n 1m 502.04n 0 
++ 502.05n 1m 502.06n 0 502.07n 1m 502.08n 0 502.09n 1m 502.10n 0 502.11n 1m 502.12n 0 
++ 502.13n 1m 502.14n 0 502.15n 1m 502.16n 0 502.17n 1m 502.18n 0 502.19n 1m 502.20n 0 
++ 502.21n 1m 502.22n 0 502.23n 1m 502.24n 0 502.25n 1m 502.26n 0 502.27n 1m 502.28n 0 
++ 502.29n 1m 502.30n 0 502.31n 1m 502.32n 0 502.33n 1m 502.34n 0 502.35n 1m 502.36n 0 
++ 502.37n 1m 502.38n 0 502.39n 1m 502.40n 0 502.41n 1m 502.42n 0 502.43n 1m 502.44n 0 
++ 502.45n 1m 502.46n 0 502.47n 1m 502.48n 0 502.49n 1m 502.50n 0 502.51n 1m 502.52n 0 
++ 502.53n 1m 502.54n 0 502.55n 1m 502.56n 0 502.57n 1m 502.58n 0 502.59n 1m 502.60n 0 
++ 502.61n 1m 502.62n 0 502.63n 1m 502.64n 0 502.65n 1m 502.66n 0 502.67n 1m 502.68n 0 
++ 502.69n 1m 502.70n 0 502.71n 1m 502.72n 0 502.73n 1m 502.74n 0 502.75n 1m 502.76n 0 
++ 502.77n 1m 502.78n 0 502.79n 1m 502.80n 0 502.81n 1m 502.82n 0 502.83n 1m 502.84n 0 
++ 502.85n 1m 502.86n 0 502.87n 1m 502.88n 0 502.89n 1m 502.90n 0 502.91n 1m 502.92n 0 
++ 502.93n 1m 502.94n 0 502.95n 1m 502.96n 0 502.97n 1m 502.98n 0 502.99n 1m 503.00n 0 
++ 600.00n 0 600.01n 1m 600.02n 0 600.03n 1m 600.04n 0 600.05n 1m 600.06n 0 600.07n 1m 
++ 600.08n 0 600.09n 1m 600.10n 0 600.11n 1m 600.12n 0 600.13n 1m 600.14n 0 600.15n 1m 
++ 600.16n 0 600.17n 1m 600.18n 0 600.19n 1m 600.20n 0 600.21n 1m 600.22n 0 600.23n 1m 
++ 600.24n 0 600.25n 1m 600.26n 0 600.27n 1m 600.28n 0 600.29n 1m 600.30n 0 600.31n 1m 
++ 600.32n 0 600.33n 1m 600.34n 0 600.35n 1m 600.36n 0 600.37n 1m 600.38n 0 600.39n 1m 
++ 600.40n 0 600.41n 1m 600.42n 0 600.43n 1m 600.44n 0 600.45n 1m 600.46n 0 600.47n 1m 
++ 600.48n 0 600.49n 1m 600.50n 0 600.51n 1m 600.52n 0 600.53n 1m 600.54n 0 600.55n 1m 
++ 600.56n 0 600.57n 1m 600.58n 0 600.59n 1m 600.60n 0 600.61n 1m 600.62n 0 600.63n 1m 
++ 600.64n 0 600.65n 1m 600.66n 0 600.67n 1m 600.68n 0 600.69n 1m 600.70n 0 600.71n 1m 
++ 600.72n 0 600.73n 1m 600.74n 0 600.75n 1m 600.76n 0 600.77n 1m 600.78n 0 600.79n 1m 
++ 600.80n 0 600.81n 1m 600.82n 0 600.83n 1m 600.84n 0 600.85n 1m 600.86n 0 600.87n 1m 
++ 600.88n 0 600.89n 1m 600.90n 0 600.91n 1m 600.92n 0 600.93n 1m 600.94n 0 600.95n 1m 
++ 600.96n 0 600.97n 1m 600.98n 0 600.99n 1m 601.00n 0 601.01n 1m 601.02n 0 601.03n 1m 
++ 601.04n 0 601.05n 1m 601.06n 0 601.07n 1m 601.08n 0 601.09n 1m 601.10n 0 601.11n 1m 
++ 601.12n 0 601.13n 1m 601.14n 0 601.15n 1m 601.16n 0 601.17n 1m 601.18n 0 601.19n 1m 
++ 601.20n 0 601.21n 1m 601.22n 0 601.23n 1m 601.24n 0 601.25n 1m 601.26n 0 601.27n 1m 
++ 601.28n 0 601.29n 1m 601.30n 0 601.31n 1m 601.32n 0 601.33n 1m 601.34n 0 601.35n 1m 
++ 601.36n 0 601.37n 1m 601.38n 0 601.39n 1m 601.40n 0 601.41n 1m 601.42n 0 601.43n 1m 
++ 601.44n 0 601.45n 1m 601.46n 0 601.47n 1m 601.48n 0 601.49n 1m 601.50n 0 601.51n 1m 
++ 601.52n 0 601.53n 1m 601.54n 0 601.55n 1m 601.56n 0 601.57n 1m 601.58n 0 601.59n 1m 
++ 601.60n 0 601.61n 1m 601.62n 0 601.63n 1m 601.64n 0 601.65n 1m 601.66n 0 601.67n 1m 
++ 601.68n 0 601.69n 1m 601.70n 0 601.71n 1m 601.72n 0 601.73n 1m 601.74n 0 601.75n 1m 
++ 601.76n 0 601.77n 1m 601.78n 0 601.79n 1m 601.80n 0 601.81n 1m 601.82n 0 601.83n 1m 
++ 601.84n 0 601.85n 1m 601.86n 0 601.87n 1m 601.88n 0 601.89n 1m 601.90n 0 601.91n 1m 
++ 601.92n 0 601.93n 1m 601.94n 0 601.95n 1m 601.96n 0 601.97n 1m 601.98n 0 601.99n 1m 
++ 602.00n 0 602.01n 1m 602.02n 0 602.03n 1m 602.04n 0 602.05n 1m 602.06n 0 602.07n 1m 
++ 602.08n 0 602.09n 1m 602.10n 0 602.11n 1m 602.12n 0 602.13n 1m 602.14n 0 602.15n 1m 
++ 602.16n 0 602.17n 1m 602.18n 0 602.19n 1m 602.20n 0 602.21n 1m 602.22n 0 602.23n 1m 
++ 602.24n 0 602.25n 1m 602.26n 0 602.27n 1m 602.28n 0 602.29n 1m 602.30n 0 602.31n 1m 
++ 602.32n 0 602.33n 1m 602.34n 0 602.35n 1m 602.36n 0 602.37n 1m 602.38n 0 602.39n 1m 
++ 602.40n 0 602.41n 1m 602.42n 0 602.43n 1m 602.44n 0 602.45n 1m 602.46n 0 602.47n 1m 
++ 602.48n 0 602.49n 1m 602.50n 0 602.51n 1m 602.52n 0 602.53n 1m 602.54n 0 602.55n 1m 
++ 602.56n 0 602.57n 1m 602.58n 0 602.59n 1m 602.60n 0 602.61n 1m 602.62n 0 602.63n 1m 
++ 602.64n 0 602.65n 1m 602.66n 0 602.67n 1m 602.68n 0 602.69n 1m 602.70n 0 602.71n 1m 
++ 602.72n 0 602.73n 1m 602.74n 0 602.75n 1m 602.76n 0 602.77n 1m 602.78n 0 602.79n 1m 
++ 602.80n 0 602.81n 1m 602.82n 0 602.83n 1m 602.84n 0 602.85n 1m 602.86n 0 602.87n 1m 
++ 602.88n 0 602.89n 1m 602.90n 0 602.91n 1m 602.92n 0 602.93n 1m 602.94n 0 602.95n 1m 
++ 602.96n 0 602.97n 1m 602.98n 0 602.99n 1m 603.00n 0)
+rgrid  grid  0     1k
+
 .option method=gear klu
 .save v(outp) v(outn) v(vddb) i(vddb) i(vdda) v(xarray.xu40.cs)
 

@@ -7,16 +7,16 @@
 * ------------------------------------------------------------------------------
 * Half cell (f2)
 * ------------------------------------------------------------------------------
-xmpi2  fbar2 f2    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; same as unit input inverter
+xmpi2  fbar2 f2    vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; same as unit input inverter, widened with it
 xmni2  fbar2 f2    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
-xmpp2a fb2   f2    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmpp2b fb2   fd2   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmnp2a fb2   f2    sp2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack
-xmnp2b sp2   fd2   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, fed-back gate at vss
-xmpn2a fd2   fbar2 vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmpn2b fd2   fb2   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmnn2a fd2   fbar2 sn2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack
-xmnn2b sn2   fb2   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, fed-back gate at vss
+xmpp2a fb2   f2    vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmpp2b fb2   fd2   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmnp2a fb2   f2    sp2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it
+xmnp2b sp2   fd2   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it, fed-back gate at vss
+xmpn2a fd2   fbar2 vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmpn2b fd2   fb2   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmnn2a fd2   fbar2 sn2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it
+xmnn2b sn2   fb2   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it, fed-back gate at vss
 xmsn2  outn  fd2   cs2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
 xmsp2  outp  fb2   cs2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
 xmc2   cs2   vbc   x2    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit cascode
@@ -27,16 +27,16 @@ xms2b  s2a   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.121
 * ------------------------------------------------------------------------------
 * Quarter cell (f1)
 * ------------------------------------------------------------------------------
-xmpi1  fbar1 f1    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; same as unit input inverter
+xmpi1  fbar1 f1    vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; same as unit input inverter, widened with it
 xmni1  fbar1 f1    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
-xmpp1a fb1   f1    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmpp1b fb1   fd1   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmnp1a fb1   f1    sp1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack
-xmnp1b sp1   fd1   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, fed-back gate at vss
-xmpn1a fd1   fbar1 vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmpn1b fd1   fb1   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmnn1a fd1   fbar1 sn1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack
-xmnn1b sn1   fb1   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, fed-back gate at vss
+xmpp1a fb1   f1    vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmpp1b fb1   fd1   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmnp1a fb1   f1    sp1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it
+xmnp1b sp1   fd1   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it, fed-back gate at vss
+xmpn1a fd1   fbar1 vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmpn1b fd1   fb1   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmnn1a fd1   fbar1 sn1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it
+xmnn1b sn1   fb1   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it, fed-back gate at vss
 xmsn1  outn  fd1   cs1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
 xmsp1  outp  fb1   cs1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
 xmc1   cs1   vbc   x1    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit cascode
@@ -48,16 +48,16 @@ xms1d  s1c   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.121
 * ------------------------------------------------------------------------------
 * Eighth cell (f0)
 * ------------------------------------------------------------------------------
-xmpi0  fbar0 f0    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; same as unit input inverter
+xmpi0  fbar0 f0    vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; same as unit input inverter, widened with it
 xmni0  fbar0 f0    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
-xmpp0a fb0   f0    vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmpp0b fb0   fd0   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmnp0a fb0   f0    sp0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack
-xmnp0b sp0   fd0   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, fed-back gate at vss
-xmpn0a fd0   fbar0 vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmpn0b fd0   fb0   vdd   vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  ; unit NAND pull-up
-xmnn0a fd0   fbar0 sn0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack
-xmnn0b sn0   fb0   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, fed-back gate at vss
+xmpp0a fb0   f0    vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmpp0b fb0   fd0   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmnp0a fb0   f0    sp0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it
+xmnp0b sp0   fd0   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it, fed-back gate at vss
+xmpn0a fd0   fbar0 vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmpn0b fd0   fb0   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; unit NAND pull-up, widened with it
+xmnn0a fd0   fbar0 sn0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it
+xmnn0b sn0   fb0   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it, fed-back gate at vss
 xmsn0  outn  fd0   cs0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
 xmsp0  outp  fb0   cs0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
 xmc0   cs0   vbc   x0    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit cascode

@@ -18,8 +18,8 @@ LAYER = {
 # ------------------------------------------------------------------------------
 # Cell grid
 # ------------------------------------------------------------------------------
-WIDTH      = 10.52
-HEIGHT     = 7.82
+WIDTH      = 10.92
+HEIGHT     = 8.24
 SOURCE_L   = 2.0
 SERIES_GAP = 0.21
 COLUMNS    = 10
@@ -45,16 +45,21 @@ RAIL     = 0.36
 
 # driver gate wiring and PMOS row
 Y_GATE_TOP = Y_NMOS + 0.42 + 0.275
+Y_PLATE    = Y_ON + 0.63
 Y_ONB      = Y_GATE_TOP + 0.44
 Y_PMOS     = Y_ONB + 0.33
-Y_NTAP     = Y_PMOS + 0.84 + 0.30
+PMOS_W     = 1.26
+Y_NTAP     = Y_PMOS + PMOS_W + 0.30
 Y_VDD      = Y_NTAP + 0.205
 
-# device columns, and one metal 3 track for each row's on input
+# Device columns, and one metal 3 track for each row's on input. The tracks
+# start at the left edge so that the on line on metal 1 ends short of the
+# common-source jump.
 X_DRIVER   = 0.30
-X_STEER    = 4.11
-X_STACK    = 6.30
-ON_TRACKS  = [0.70 + 0.65 * k for k in range(8)]
+X_STEER    = 4.51
+X_STACK    = 6.70
+NAND_L     = 0.4
+ON_TRACKS  = [0.45 + 0.62 * k for k in range(8)]
 
 
 # ------------------------------------------------------------------------------
@@ -150,7 +155,7 @@ def site_frame(cell, width):
 
     # well tap under the vdd rail
     box(cell, "tap", 0.20, Y_NTAP, width - 0.20, Y_NTAP + 0.41)
-    box(cell, "nsdm", 0, Y_PMOS + 0.84 + 0.125, width, Y_NTAP + 0.535)
+    box(cell, "nsdm", 0, Y_PMOS + PMOS_W + 0.125, width, Y_NTAP + 0.535)
     box(cell, "nwell", 0, Y_PMOS - 0.18, width, Y_NTAP + 0.59)
     box(cell, "li", 0.20, Y_VDD - 0.15, width - 0.20, Y_VDD + 0.15)
     box(cell, "met1", 0, Y_VDD - RAIL / 2, width, Y_VDD + RAIL / 2)
@@ -163,7 +168,7 @@ def site_frame(cell, width):
 
     # implants run through every site
     box(cell, "nsdm", 0, Y_NMOS - 0.125, width, Y_NMOS + 0.42 + 0.125)
-    box(cell, "psdm", 0, Y_PMOS - 0.125, width, Y_PMOS + 0.84 + 0.125)
+    box(cell, "psdm", 0, Y_PMOS - 0.125, width, Y_PMOS + PMOS_W + 0.125)
 
 
 def steering_and_stack(cell, sources, tie=False):
@@ -227,18 +232,18 @@ def driver(cell, steer_gates):
     y_mid = Y_NMOS + 0.21
     y_pad = Y_NMOS - 0.275
     nmos, first_gates, first_end = strip(cell, X_DRIVER, Y_NMOS, 0.42,
-                                         [("c",), ("g", 0.15), ("c",), ("g", 0.3), ("n",), ("g", 0.3), ("c",)])
+                                         [("c",), ("g", 0.15), ("c",), ("g", NAND_L), ("n",), ("g", NAND_L), ("c",)])
     onbar_x, vss_left, onb_n = nmos
     nmos, second_gates, _ = strip(cell, first_end + 0.27, Y_NMOS, 0.42,
-                                  [("c",), ("g", 0.3), ("n",), ("g", 0.3), ("c",)])
+                                  [("c",), ("g", NAND_L), ("n",), ("g", NAND_L), ("c",)])
     ondrv_n, vss_right = nmos
     gates = [sum(gate) / 2 for gate in first_gates + second_gates]
     on_first, ondrv_gate, on_second, onbar_gate, onb_gate = gates
 
     # PMOS above on the same gate columns, at minimum length
-    y_pmid = Y_PMOS + 0.42
+    y_pmid = Y_PMOS + PMOS_W / 2
     pmos_end = gates[-1] + 0.075 + 0.29
-    box(cell, "diff", X_DRIVER, Y_PMOS, pmos_end, Y_PMOS + 0.84)
+    box(cell, "diff", X_DRIVER, Y_PMOS, pmos_end, Y_PMOS + PMOS_W)
     vdd = [snap((gates[0] + gates[1]) / 2), snap((gates[2] + gates[3]) / 2), pmos_end - 0.145]
     onb_p = snap((gates[1] + gates[2]) / 2)
     ondrv_p = snap((gates[3] + gates[4]) / 2)
@@ -246,7 +251,7 @@ def driver(cell, steer_gates):
         square(cell, "licon", x, y_pmid, 0.085)
         box(cell, "li", x - 0.085, y_pmid - 0.17, x + 0.085, y_pmid + 0.17)
     for gate in gates:
-        box(cell, "poly", gate - 0.075, Y_NMOS + 0.42, gate + 0.075, Y_PMOS + 0.84 + 0.13)
+        box(cell, "poly", gate - 0.075, Y_NMOS + 0.42, gate + 0.075, Y_PMOS + PMOS_W + 0.13)
 
     # both on gates down to the on track, the first under the onbar drain
     on_pad = onbar_x
@@ -257,7 +262,7 @@ def driver(cell, steer_gates):
     for x in (on_pad, on_pad_second):
         column(cell, x, Y_ON - 0.085, y_pad)
         mcon(cell, x, Y_ON)
-    box(cell, "met1", X_DRIVER + 0.2, Y_ON - TRACK / 2, ON_TRACKS[-1] + 0.25, Y_ON + TRACK / 2)
+    box(cell, "met1", X_DRIVER + 0.2, Y_ON - TRACK / 2, ON_TRACKS[-1] + 0.16, Y_ON + TRACK / 2)
 
     # supplies
     for x in (vss_left, vss_right):
@@ -301,6 +306,12 @@ def current_cell(name, sources):
     width = WIDTH + (sources - 1) * (SOURCE_L + SERIES_GAP)
     site_frame(cell, width)
     driver(cell, steering_and_stack(cell, sources))
+
+    # The on inputs of lower rows cross a unit on metal 3. A vdd plate on
+    # metal 2 keeps them off the driver, the switch gates and the common source.
+    box(cell, "met2", 0, Y_PLATE, X_STACK + 0.45, Y_VDD + RAIL / 2)
+    for x in numpy.arange(0.60, X_STACK + 0.3, 0.60):
+        square(cell, "via", x, Y_VDD, 0.075)
     return cell, width
 
 
