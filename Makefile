@@ -7,7 +7,7 @@ CORNER  ?= tt_1v80_27C
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all setup rtl run test pytest signoff refshort crossings flow logic gmid clean
+.PHONY: all setup rtl run test pytest signoff refshort crossings model flow logic gmid clean
 
 CROSSINGS := ss_1v62_m40C_rlow,ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_m40C_rhigh,ff_1v98_85C_rhigh,sf_1v62_m40C,fs_1v62_m40C
 BLOCK_BENCHES := comparator shift_register bias array_inl
@@ -46,6 +46,7 @@ layout:
 run: setup rtl layout
 	signoff sim $(CONFIG) run --corner $(CORNER)
 	$(PYTHON) doc/plot_ramp.py $(BUILD)/signoff/ramp.sim.run/spec/run/$(CORNER)/ramp_wave.txt doc/ramp_run.png
+	$(PYTHON) doc/plot_timing.py $(BUILD)/signoff/ramp.sim.run/spec/run/$(CORNER)/ramp_wave.txt doc/ramp_timing.png
 
 # ------------------------------------------------------------------------------
 # What CI runs
@@ -80,6 +81,11 @@ refshort: rtl layout
 # process ranges, recorded in doc/design_notes.rst.
 crossings: rtl layout
 	signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossings
+
+# The model's 40 samples, with the INL plot of the worst
+model: setup rtl layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) doc/plot_model.py $(BUILD)/signoff/ramp.sim.model/spec/model doc/ramp_model_inl.png
 
 # Controller alone: its self-checking bench and reset test, and the stock
 # OpenROAD flow at the slow and fast corners.

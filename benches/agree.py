@@ -6,7 +6,6 @@
 array, bias and loads at the same index point, fraction and trim code."""
 
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -90,14 +89,7 @@ def staircase():
 
 
 def transistor_ramp(directory, header, netlist, vdd, trim_code):
-    path = os.path.join(directory, "ramp.sp")
-    with open(path, "w") as handle:
-        handle.write(ramp_deck(header, netlist, vdd, trim_code))
-    result = subprocess.run(["ngspice", "-b", path], cwd=directory, capture_output=True, text=True)
-    with open(os.path.join(directory, "ramp.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "ramp_done" not in result.stdout:
-        raise model.ModelError(f"ngspice failed on {path}, see ramp.log")
+    ramp_cells.run_deck(directory, "ramp", ramp_deck(header, netlist, vdd, trim_code))
     path = os.path.join(directory, "ramp.txt")
     if not os.path.isfile(path):
         raise model.ModelError(f"no result file {path}")

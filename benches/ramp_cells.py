@@ -110,18 +110,23 @@ def read_columns(path, rows, columns):
     return data
 
 
-def characterise(directory, header, netlist, vdd, trim_code=16):
-    """Model parameters of the array at one corner and sample."""
+def run_deck(directory, name, text):
+    """Runs NAME.sp in directory, which must end by echoing NAME_done."""
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
         handle.write(SPICE_INIT)
-    path = os.path.join(directory, "cells.sp")
+    path = os.path.join(directory, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(header, netlist, vdd, trim_code))
+        handle.write(text)
     result = subprocess.run(["ngspice", "-b", path], cwd=directory, capture_output=True, text=True)
-    with open(os.path.join(directory, "cells.log"), "w") as handle:
+    with open(os.path.join(directory, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "cells_done" not in result.stdout:
-        raise CharacterisationError(f"ngspice failed on {path}, see cells.log")
+    if result.returncode != 0 or f"{name}_done" not in result.stdout:
+        raise CharacterisationError(f"ngspice failed on {path}, see {name}.log")
+
+
+def characterise(directory, header, netlist, vdd, trim_code=16):
+    """Model parameters of the array at one corner and sample."""
+    run_deck(directory, "cells", deck(header, netlist, vdd, trim_code))
 
     inputs = UNITS + FRACTIONS
     cells = read_columns(os.path.join(directory, "cells.txt"), inputs + 1, 3)
