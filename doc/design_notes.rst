@@ -241,8 +241,66 @@ step back shorter than that is taken as the same instant.
 ------------
 
 With a 0.2 ns step ceiling the whole-circuit run took over an hour of CPU. A
-2 ns ceiling and the KLU solver bring it to about 20 CPU minutes, since every
-clock edge still gets short steps from its breakpoints.
+2 ns ceiling and the KLU solver brought it to about 20 CPU minutes, since every
+clock edge still gets short steps from its breakpoints. With the drawn array
+the run took 1,630 CPU seconds at tt_1v80_27C, with 85,597 Newton iterations
+over 22,563 timepoints, of which 5,067 were rejected. Four fifths of the
+accepted points lay within 2 ns of one of the four clock-phase edges of each
+cycle, where all 64 ring units switch together.
+
+The deck changes below were tried at tt_1v80_27C on the same circuit, and the
+CPU time and Newton iterations are ngspice's own counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Iterations
+     - CPU seconds
+     - Effect on the figures
+   * - none
+     - 85,597
+     - 1,630
+     -
+   * - vntol 1e-5, abstol 1e-11
+     -
+     - 3 % less
+     - none seen
+   * - gear integration
+     -
+     - 32 % more
+     -
+   * - trtol 14, or itl4 40
+     - 85,597
+     - 1,583 to 1,592
+     - none, the counts did not change
+   * - chgtol 1e-13
+     - 58,213
+     - 1,198
+     - under 1e-4 LSB in the steps, 0.04 ns in the step delay
+   * - chgtol 1e-12
+     - 40,934
+     - 657
+     - under 0.001 LSB in the steps, 0.001 % in full scale, 0.03 ns in the
+       step delay
+   * - chgtol 1e-12 with vntol 1e-5 and abstol 1e-11
+     - 40,457
+     - 767 (busier machine)
+     - as chgtol 1e-12
+   * - chgtol 1e-12 with a 5 ns step ceiling
+     - 37,570
+     - 689
+     - smallest step 0.0023 LSB higher, from the coarser waveform
+   * - device bypass (tried on the agree deck)
+     - same
+     - 20 % less
+     - levels moved by up to 0.048 LSB
+
+The run and trim decks now set chgtol to 1e-12 alone. The trim deck fell from
+654 to 297 CPU seconds, and its landing moved by 0.001 % of full scale. The
+run bench stays above the 10-minute aim, because the phase edges still take
+about 20 timepoints each, and no deck option was found that thins them without
+moving the figures.
 
 4.3 Inject bus lost in the co-simulation
 ----------------------------------------
@@ -292,10 +350,34 @@ loads. The bench reads both in as its own subcircuits.
 
 The cross-coupled NAND drive (1.12) brought the common-source dip of a
 switching unit to 21.6 mV, 24.9 mV and 26.3 mV at tt, ss and ff on the
-schematic. On the extracted array the same drive gives 49.3 mV at tt,
-51.6 mV at ss and 48.2 mV at ff, because the drawn driver's wiring loads onb
-and ondrv and lowers their crossing. The row switch_crossing_dip (50 mV)
-stays open. The settling rows are met at every corner.
+schematic. On the extracted array the same drive gave 49.3 mV at tt, 51.6 mV
+at ss and 48.2 mV at ff, against the 50 mV row. There were two causes.
+
+At the full-scale step the dip came from the on input itself, before the
+switch gates moved. The met3 on track of a top-row unit ran over its common
+source and OUTP switch gate, and the met1 on line ran 0.17 um from the
+common-source jump, so 0.09 fF of on coupled into the common source and
+0.17 fF into ondrv. The tracks of the lower rows added 0.11 fF into ondrv.
+When a single unit turned on, the common source followed ondrv, which was
+still below VDD when onb had already turned the OUTP switch off, because the
+drawn gate wiring adds 1.6 fF to ondrv and 1.4 fF to onb, 0.39 fF of it
+between the two.
+
+A met2 plate tied to VDD now covers each unit's driver, switches and common
+source, and the on tracks start further left, so that the met1 on line ends
+short of the common-source jump. The driver PMOS were widened from 0.84 um to
+1.26 um and the NAND stacks lengthened from 0.3 um to 0.4 um, so that the
+rising gate reaches VDD before the falling gate turns its switch off. The plate
+and the wider PMOS alone still gave 34 mV at ss in a run resolved to 10 ps.
+The unit grew from 10.52 um by 7.82 um to 10.92 um by 8.24 um, and the array
+from 9,779 um2 to 10,666 um2.
+
+The bench read the dip with its 1 ns step ceiling, and a run resolved to 10 ps
+showed that this read it up to about 15 mV low (about 40 mV against 24.9 mV
+on the schematic at ss). array_settle now places breakpoints every 10 ps for
+3 ns after the unit's two edges. With them the dip is 31.1 mV at ss_1v62_m40C
+and 36.4 mV at ff_1v98_85C on the extracted array (``signoff sim``), and the
+settling error is 0.088 LSB and 0.086 LSB there.
 
 5.5 Full-scale step recovering through the bias
 -----------------------------------------------
@@ -464,7 +546,7 @@ trim.
      - 0.91
 
 The extracted array's end-point INL (array_inl bench, worse trim end) is
-given below.
+given below. It was run again after the switch driver was resized (5.4).
 
 .. list-table::
    :header-rows: 1
@@ -472,19 +554,19 @@ given below.
    * - Crossing
      - INL (LSB)
    * - ss, 1.62 V, -40 C, passives low
-     - 0.0024
+     - 0.0028
    * - ss, 1.62 V, 85 C, passives low
-     - 0.0025
+     - 0.0024
    * - ff, 1.62 V, 85 C
-     - 0.0027
+     - 0.0030
    * - ff, 1.98 V, -40 C, passives high
-     - 0.0067
+     - 0.0078
    * - ff, 1.98 V, 85 C, passives high
-     - 0.0082
+     - 0.0079
    * - sf, 1.62 V, -40 C
-     - 0.0042
+     - 0.0055
    * - fs, 1.62 V, -40 C
-     - 0.0049
+     - 0.0044
 
 7 Model and host
 ================
@@ -522,3 +604,12 @@ mismatch the index points dither the levels, and the 40 samples give 0.17 ADC
 LSB to 0.43 ADC LSB (model bench, ``signoff sim``). The cells are kept as they
 are, and the row model_inl_error_nominal holds the nominal figure under
 1.0 ADC LSB.
+
+The worst sample of the CI run (0.439 ADC LSB, sample 33) shows where the
+error comes from. The levels are uniform over the range to within 1 % in
+bins of 13 codes, but codes 1 and 254 received only 0.66 and 0.50 of the mean
+density, because near the ends of the ramp the index points barely dither the
+levels and those codes fall on the widest fraction gap. The end-point fit
+then spreads the two missing widths along the whole estimate as a tilt of
+up to 0.4 ADC LSB, with the four-code ripple of the fraction gaps on top.
+Fraction cells at their exact weights would remove both.

@@ -37,8 +37,11 @@ from its schematic, unless they name another run.
      - Blocks every run row
      - Inputs start_index and start_fraction and a one-pass mode in the
        controller.
-     - run bench, one pass at index 40 and F = 5, every corner
-     - Covered: steps 0.934 to 1.011 LSB over the corners (CI run)
+     - run bench, one pass at index 40 and F = 5, every corner; logic bench
+       around the model in every mode (full test, one index, one pass,
+       range only)
+     - Covered: steps 0.933 to 1.014 LSB over the corners; no logic failure
+       in 143,539 checks (CI run)
    * - 3
      - The trim bench mixed F = 7 and F = 0 levels and read +1.37 % too much.
      - Risks full_scale_trimmed_mismatch
@@ -55,7 +58,7 @@ from its schematic, unless they name another run.
      - Risks full_scale_trimmed_mismatch
      - The two-state comparison measures FS itself. Loads are 1.41 um wide.
      - full_scale_trimmed_mismatch, 8 samples with load mismatch
-     - Covered: +3.12 % to +4.96 % (CI run)
+     - Covered: +3.58 % to +5.14 % (CI run)
    * - 5
      - The offset budget assumed a front-end gain of 2, and a passive front
        end gives at most 1.31.
@@ -69,8 +72,10 @@ from its schematic, unless they name another run.
      - Minor
      - range_fault whenever the search ends at code 0 or no code reaches the
        threshold.
-     - ``make refshort``: one transistor run with REFP = REFN
-     - Covered, section 2
+     - ``make refshort``: one transistor run with REFP = REFN; logic bench
+       cases for a missing reference, a missing IREF, a reference out of range
+       and REFP = REFN
+     - Covered, section 3 and the logic bench (CI run)
    * - 7
      - The CI estimate counted too few devices and left out faults and
        builds.
@@ -78,7 +83,7 @@ from its schematic, unless they name another run.
      - Recounted; CI prints its wall time and the README records each bench's
        CPU time.
      - .ci/run wall time; README section 6
-     - Not met: 49.7 minutes on 8 cores in the last CI run (case R3)
+     - Not met: 41.7 minutes on 8 cores in the last CI run (case R3)
    * - 8
      - Dead time and gate delays put the output step about 5 ns after the
        falling edge at ss.
@@ -86,7 +91,7 @@ from its schematic, unless they name another run.
      - Dead time 0.5 to 1.5 ns; step within 4.5 ns at ss.
      - run bench prints step_delay_ns at every corner (row step_delay, edge
        to a tenth of the step)
-     - Covered: 3.37 ns at ss (CI run)
+     - Covered: 3.74 ns at ss (CI run)
    * - 9
      - The code-16 full scale sat 0.12 % under the threshold at tt and the
        trim range was off-centre.
@@ -99,8 +104,10 @@ from its schematic, unless they name another run.
        match the averaged-output spread.
      - Risks averaged_spread
      - The derived form of the architecture's section 8.
-     - model tests and the averaged_spread row
-     - Not built yet (model)
+     - pytest test_spread_matches_closed_form_on_synthetic_draws (4,000
+       draws, sigma of the ratio within 0.05 of 1); averaged_spread row over
+       40 samples of the model
+     - Covered: sigma 0.974 over 40 samples (model bench, CI run)
    * - 11
      - The reset for the next pass started on the edge at which the host
        samples level 64, so that level fell within the host's aperture.
@@ -119,7 +126,7 @@ from its schematic, unless they name another run.
      - Input cmp_enable opens PMOS series switches after the search. The
        array_settle deck holds the comparator in its pass state.
      - array_settle bench with the comparator instance
-     - Fixed: 0.086 LSB at ss and ff (CI run, extracted array)
+     - Fixed: 0.088 LSB at ss and 0.086 LSB at ff (CI run, extracted array)
    * - 13
      - The reference's absolute levels were undefined, and a ground-referred
        1.0 V reference might not be passed at ss, 1.62 V, -40 C.
@@ -138,9 +145,9 @@ from its schematic, unless they name another run.
      - Moves counts near full scale
      - The controller changes the fraction one cycle later, while the units
        are held off.
-     - none yet: the run bench has one pass and never changes the fraction
-       code after level 64, so the controller's own bench must cover it
-     - Fixed in the controller, not yet exercised by any run
+     - logic bench around the model: the fraction code is checked at every
+       conversion of every pass, level 64 included, over a full test
+     - Covered: 0 failures in 143,539 checks (logic bench, CI run)
 
 Case 14 was found while the controller was written.
 
@@ -174,8 +181,8 @@ from its schematic. Other runs are schematic unless they say extracted.
        decision's trial code is printed as confirm_code.
      - pytest test_failed_confirmation_reads_the_delivered_code; trim and run
        benches
-     - Fixed: trim_valid at 37 cycles at every corner; landing +3.12 % to
-       +4.96 % over 8 samples (trim bench, CI run, extracted array)
+     - Fixed: trim_valid at 37 cycles at every corner; landing +3.58 % to
+       +5.14 % over 8 samples (trim bench, CI run, extracted array)
    * - R2
      - Devices copied with m in ramp_bias got one mismatch draw with a single
        device's sigma, so the untrimmed full scale spread from -9 % to +31 %
@@ -194,28 +201,32 @@ from its schematic. Other runs are schematic unless they say extracted.
        wall limit, and timed out on a loaded machine.
      - Risks every run row in CI
      - The ring fell from 1,024 to 720 devices and the clock from 40 to 28.
-       The drawn array brings about 3,600 coupling capacitors of its own.
-     - CPU time of each run in the CI report, README section 6
-     - Open: about 25 CPU minutes at tt_1v80_27C with the drawn array
-       (schematic ring, extracted array, KLU). Looser vntol and abstol gained
-       3 %, and the gear method lost 32 %. The whole circuit holds about
-       1,600 MOSFETs, so the 10-minute aim needs a further cut of the circuit
-       or the sequence
+       The run and trim decks set chgtol to 1 pC, so the truncation-error
+       control no longer chases the charge of femtofarad nodes at every clock
+       edge.
+     - CPU time of each run (ngspice's own count at tt_1v80_27C); README
+       section 8 for the CI run
+     - Improved, 10-minute aim not met: 657 CPU seconds (11 minutes) at
+       tt_1v80_27C, under half of the 40-minute limit, against 1,630 before
+       (extracted array). Every figure moved by less than 0.001 LSB. Seven
+       deck changes were tried (design notes, 4.2), and the rest of the
+       time goes to about 20 timepoints at each of the four clock-phase edges
+       of every cycle, where all 64 ring units switch
    * - R4
      - At ss_1v62_m40C the steering pair broke before it made when a unit
        turned on, because the first inverter pulled down through a short
        device. The common source fell by 0.21 V and the output moved the
        wrong way by 0.28 mV.
      - Risks array_settling
-     - The first inverter of every unit and fraction cell pulls down through
-       a 0.6 um device as the second does, so each switch gate rises before
-       the other falls.
-     - array_settle at every corner, row switch_crossing_dip (at most 50 mV)
-     - Open: the dip fell from 200 mV to 410 mV to 21.6 mV to 26.3 mV on the
-       schematic, but the extracted array gives 49.3 mV, 51.6 mV and 48.2 mV
-       at tt, ss and ff against the 50 mV row, which stands in
-       signoff/pending. array_settling is met at every corner (0.069 LSB to
-       0.086 LSB, CI run, extracted array)
+     - Cross-coupled NAND drive in every unit and fraction cell. On the
+       drawn array, a met2 plate tied to VDD over the driver, switches and
+       common source, on tracks moved clear of the common-source jump,
+       1.26 um driver PMOS and 0.4 um NAND stacks.
+     - array_settle at every corner, row switch_crossing_dip (at most 50 mV),
+       with the dip resolved to 10 ps
+     - Fixed: 33.1 mV, 31.1 mV and 36.4 mV at tt, ss and ff (CI run,
+       extracted array), against 49.3 mV, 51.6 mV and 48.2 mV before.
+       array_settling 0.071 to 0.088 LSB
    * - R5
      - The ring unit had 16 transistors where two-phase six-transistor units
        were asked for, so the ring held 1,024 devices.
@@ -245,8 +256,8 @@ from its schematic. Other runs are schematic unless they say extracted.
      - array_settle and array_inl take the trim code as a parameter and run
        at codes 0 and 31, printing the worse end as the row's figure.
      - array_settle and array_inl at every corner
-     - Fixed: array_settle 0.069 LSB to 0.086 LSB and array_inl 0.0030 LSB
-       to 0.0065 LSB, worse end, every corner (CI run, extracted array)
+     - Fixed: array_settle 0.071 LSB to 0.088 LSB and array_inl 0.0031 LSB
+       to 0.0077 LSB, worse end, every corner (CI run, extracted array)
    * - R8
      - The dead time was measured between ph1 and ph2 only, while ph1b and
        ph2b moved one stage later, and the ring's wrap net had no wire load.
@@ -308,8 +319,8 @@ from its schematic. Other runs are schematic unless they say extracted.
 
 ``make refshort`` runs the trim bench at tt_1v80_27C with V(REFP) = V(REFN)
 = 0 V and nominal devices, with the extracted array and every other block from
-its schematic. It was last run on the final circuit, in about 12 minutes of
-wall time. Every decision reached the threshold, the confirming decision at
+its schematic. It was last run before the units' switch driver was resized
+(case R4), in about 12 minutes of wall time, and was not repeated after that. Every decision reached the threshold, the confirming decision at
 code 0 did too, and the search ended at code 0 with range_fault high,
 37 cycles after the reset release. The full scale of code 0, shown before
 trim_valid, was 0.814 V (levels -0.412 V and +0.402 V), which a host would
