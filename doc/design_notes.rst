@@ -291,6 +291,10 @@ CPU time and Newton iterations are ngspice's own counts.
      - 37,570
      - 689
      - smallest step 0.0023 LSB higher, from the coarser waveform
+   * - chgtol 1e-12 with a 1 ns tstep
+     - 41,385
+     - 1,345 (machine loaded to 16)
+     - none
    * - device bypass (tried on the agree deck)
      - same
      - 20 % less
@@ -300,7 +304,14 @@ The run and trim decks now set chgtol to 1e-12 alone. The trim deck fell from
 654 to 297 CPU seconds, and its landing moved by 0.001 % of full scale. The
 run bench stays above the 10-minute aim, because the phase edges still take
 about 20 timepoints each, and no deck option was found that thins them without
-moving the figures.
+moving the figures. With the resized switch driver the run takes 41,368
+iterations, as before. ngspice's CPU count doubles on a machine loaded to
+about 16 on 8 cores (1,300 seconds for the same run), so the iteration count
+is the figure to compare.
+
+The same option was tried on array_inl and array_settle at tt_1v80_27C. It
+saved 20 % and 15 % of their iterations but moved their figures by
+0.0002 LSB and 0.0015 LSB, so those decks keep the default.
 
 4.3 Inject bus lost in the co-simulation
 ----------------------------------------
