@@ -29,29 +29,7 @@ module ramp_logic_reset_test;
 
     always #(PERIOD / 2.0) if (clock_on) clk = ~clk;
 
-    ramp_controller controller (
-        .clk            (clk),
-        .rst_n          (rst_n),
-        .start          (start),
-        .mode           (mode),
-        .start_index    (start_index),
-        .start_fraction (start_fraction),
-        .cmp_out        (cmp_out),
-        .sr_reset       (sr_reset),
-        .sr_preset      (sr_preset),
-        .sr_inject      (sr_inject),
-        .fraction       (fraction),
-        .trim           (trim),
-        .cmp_sample     (cmp_sample),
-        .cmp_strobe     (cmp_strobe),
-        .cmp_enable     (cmp_enable),
-        .sample         (sample),
-        .busy           (busy),
-        .done           (done),
-        .trim_valid     (trim_valid),
-        .trim_code      (trim_code),
-        .range_fault    (range_fault)
-    );
+    ramp_controller controller (.*);
 
     // ------------------------------------------------------------------------
     // Unknown output bits

@@ -29,45 +29,9 @@ module ramp_model_test;
 
     always #(PERIOD / 2.0) clk = ~clk;
 
-    ramp_controller controller (
-        .clk            (clk),
-        .rst_n          (rst_n),
-        .start          (start),
-        .mode           (mode),
-        .start_index    (start_index),
-        .start_fraction (start_fraction),
-        .cmp_out        (cmp_out),
-        .sr_reset       (sr_reset),
-        .sr_preset      (sr_preset),
-        .sr_inject      (sr_inject),
-        .fraction       (fraction),
-        .trim           (trim),
-        .cmp_sample     (cmp_sample),
-        .cmp_strobe     (cmp_strobe),
-        .cmp_enable     (cmp_enable),
-        .sample         (sample),
-        .busy           (busy),
-        .done           (done),
-        .trim_valid     (trim_valid),
-        .trim_code      (trim_code),
-        .range_fault    (range_fault)
-    );
+    ramp_controller controller (.*);
 
-    ramp_model model (
-        .clk        (clk),
-        .sr_reset   (sr_reset),
-        .sr_preset  (sr_preset),
-        .sr_inject  (sr_inject),
-        .fraction   (fraction),
-        .trim       (trim),
-        .cmp_sample (cmp_sample),
-        .cmp_strobe (cmp_strobe),
-        .cmp_enable (cmp_enable),
-        .cmp_out    (cmp_out),
-        .vp         (vp),
-        .vn         (vn),
-        .vd         (vd)
-    );
+    ramp_model model (.*);
 
     // ------------------------------------------------------------------------
     // Host conversions

@@ -248,8 +248,10 @@ over 22,563 timepoints, of which 5,067 were rejected. Four fifths of the
 accepted points lay within 2 ns of one of the four clock-phase edges of each
 cycle, where all 64 ring units switch together.
 
-The deck changes below were tried at tt_1v80_27C on the same circuit, and the
-CPU time and Newton iterations are ngspice's own counts.
+The deck changes below were tried at tt_1v80_27C on the same circuit, with the
+extracted array and every other block from its schematic, in runs of
+``signoff sim`` with ngspice's rusage added to a copy of the deck. The CPU time
+and Newton iterations are ngspice's own counts.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +311,8 @@ iterations, as before. ngspice's CPU count doubles on a machine loaded to
 about 16 on 8 cores (1,300 seconds for the same run), so the iteration count
 is the figure to compare.
 
-The same option was tried on array_inl and array_settle at tt_1v80_27C. It
+The same option was tried on array_inl and array_settle at tt_1v80_27C
+(``signoff sim``, extracted array). It
 saved 20 % and 15 % of their iterations but moved their figures by
 0.0002 LSB and 0.0015 LSB, so those decks keep the default.
 
@@ -598,7 +601,8 @@ about a third of the time, so agree now uses it. The characterisation keeps
 
 With a 10 ns hold, a level still moved by up to 0.019 LSB in the last 3 ns
 before it was read, and agree gave 0.029 LSB to 0.032 LSB over the corners,
-mostly from settling. The hold is now 25 ns.
+mostly from settling (agree bench, ``signoff sim``, extracted array against
+the model). The hold is now 25 ns.
 
 7.3 Fraction cells below their weights
 --------------------------------------
