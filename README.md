@@ -1,6 +1,6 @@
 # orogen-ramp
 
-orogen-ramp is a self-ranging stimulus DAC on SKY130 for the code-density linearity test of a host chip's 8-bit ADC. Sixty-four unit current cells of about 1.7 uA are steered into two 5 kOhm res_high_po loads, so the differential output spans about 1.09 V before the search and about 1.04 V after it (bias and run benches at tt_1v80_27C). A dynamic shift-register ring turns the cells on one a cycle from a chosen index point, and over 64 passes from 64 index points (cyclic deterministic dynamic element matching) every cell is used equally often, so the averaged ramp is linear whatever the cell mismatch. Three fraction cells of 1/8, 1/4 and 1/2 unit offset each pass, so the levels of a full test fall about half an ADC LSB apart. At power-up the controller trims the bias until the full scale is just above the ADC's input range, measured by a switched-capacitor StrongARM comparator against the host's own reference.
+orogen-ramp is a self-ranging stimulus DAC on SKY130 for the code-density linearity test of a host chip's 8-bit ADC. Sixty-four unit current cells of about 1.7 uA are steered into two 5 kOhm res_high_po loads, so the differential output spans about 1.09 V before the search and about 1.04 V after it (bias and run benches at tt_1v80_27C in the CI run, extracted array). A dynamic shift-register ring turns the cells on one a cycle from a chosen index point, and over 64 passes from 64 index points (cyclic deterministic dynamic element matching) every cell is used equally often, so the averaged ramp is linear whatever the cell mismatch. Three fraction cells of 1/8, 1/4 and 1/2 unit offset each pass, so the levels of a full test fall about half an ADC LSB apart. At power-up the controller trims the bias until the full scale is just above the ADC's input range, measured by a switched-capacitor StrongARM comparator against the host's own reference.
 
 With unit currents from 40 mismatch samples of the extracted array, a real-number model of the IP driven by the same controller estimates the INL of every code of 100 model flash ADCs within 0.439 ADC LSB.
 
@@ -65,7 +65,7 @@ Calibration is the range search that starts every test, and needs no host action
 3. Wait for trim_valid, 37 cycles after start. trim_code then holds the code reached, and range_fault tells the host that no code could be trusted (the search ended at code 0, or no code reached the threshold).
 4. Convert at every rising edge of clk that follows a cycle with sample high, until done.
 
-The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % above the ADC's range plus at most one trim step (1.4 % to 2.0 % of full scale). The table below gives the trim code reached with nominal devices. The corner codes come from the run bench in the CI run, and the crossing codes from the bias bench (`make crossings`, schematic bias), as the next whole code above the threshold. The bias is unchanged since those crossing runs.
+The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % above the ADC's range plus at most one trim step (1.4 % to 2.0 % of full scale). The table below gives the trim code reached with nominal devices. The corner codes come from the run bench in the CI run, and the crossing codes from the bias bench (`make crossings`, extracted array as drawn before the switch driver was resized), as the next whole code above the threshold. The bias and the cells' current devices are unchanged since those crossing runs.
 
 | Condition | Code reached | Source |
 |---|---|---|
@@ -80,7 +80,7 @@ The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % a
 | sf, 1.62 V, -40 C | 15 | bias bench |
 | fs, 1.62 V, -40 C | 15 | bias bench |
 
-The trim leaves at least 6.6 % of IREF headroom at either end at every corner and crossing (bias bench). Over 8 mismatch samples at tt_1v80_27C the search lands between +3.58 % and +5.14 % (trim bench, CI run), and the trim headroom is at least 21.4 % at the top and 23.7 % at the bottom (bias bench, CI run).
+The trim leaves at least 6.6 % of IREF headroom at either end at every corner and crossing (bias bench with the extracted array, in the CI run and in the runs of `make crossings`). Over 8 mismatch samples at tt_1v80_27C the search lands between +3.58 % and +5.14 % (trim bench, CI run, extracted array), and the trim headroom is at least 21.4 % at the top and 23.7 % at the bottom (bias bench, CI run, extracted array).
 
 The comparator is not trimmed. Its threshold error referred to full scale is within +-0.81 mV over the corners and crossings with nominal devices, and its offset sigma over 16 samples at tt_1v80_27C is 1.67 mV (comparator bench, schematic).
 
@@ -111,9 +111,9 @@ The analog core, ramp_top, has the ports below. Its control inputs come from the
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
-| IREF | input | Reference current sunk by the IP, 10 uA; the node sits at 0.78 V to 0.91 V over the three corners (bias bench) |
+| IREF | input | Reference current sunk by the IP, 10 uA; the node sits at 0.78 V to 0.91 V over the three corners (bias bench, CI run, extracted array) |
 | REFP, REFN | input | Host ADC reference, V(REFP) - V(REFN) = 1.0 V, V(REFN) from 0 V to 0.3 V, rising with or after VDD |
-| OUTP, OUTN | output | Differential stimulus, 1 pF each, common mode 1.54 V at tt_1v80_27C (run bench) |
+| OUTP, OUTN | output | Differential stimulus, 1 pF each, common mode 1.54 V at tt_1v80_27C (run bench, CI run, extracted array) |
 | CLK | input | 20 MHz clock |
 | sr_reset, sr_preset | input | All units off, all units on |
 | sr_inject[63:0] | input | One-hot index point, held for the whole pass |
