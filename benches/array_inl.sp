@@ -291,47 +291,53 @@ set fs_max = 0
 * ------------------------------------------------------------------------------
 * Index 0 fills without a wrap and index 40 wraps past unit 63. With nominal
 * devices and capacitance-only extraction the settled levels do not depend on
-* the index, so two index points a code keep the run near three minutes.
+* the index: with both index points at both codes, the INL differed by at most
+* 0.0004 LSB between them, and index 0 at code 0 was the worst at all three
+* corners (signoff sim, extracted array). So code 0 runs at index 0 and code
+* 31 at index 40, which halves the bench.
 foreach code 0 31
   alterparam trim_code = $code
   reset
-  foreach index 0 40
-    alter vindex $index
-    tran 1n 6140n 0 20n
-    let vd = v(outp) - v(outn)
-    let level = vector(65)
-    let k = 0
-    while k < 65
-      let when = 1000e-9 + 80e-9 * k
-      meas tran level_v find vd at=$&when
-      let level[k] = level_v
-      let level_v = 1000
-      let k = k + 1
-    end
-    let fs = level[64] - level[0]
-    let lsb = fs / 64
-    let line = level[0] + lsb * vector(65)
-    let inl = abs(level - line) / lsb
-    let inl_ramp = maximum(inl)
-    if $code = 0
-      echo "inl_code0_lsb_index$index = $&inl_ramp"
-    else
-      echo "inl_code31_lsb_index$index = $&inl_ramp"
-    end
-    if inl_ramp > $inl_max
-      set inl_max = "$&inl_ramp"
-    end
-    if fs < $fs_min
-      set fs_min = "$&fs"
-    end
-    if fs > $fs_max
-      set fs_max = "$&fs"
-    end
-    meas tran supply_a find i(vdd) at=6120n
-    let supply_ua = -supply_a * 1e6
-    set supply_all_on = "$&supply_ua"
-    destroy all
+  if $code = 0
+    set index = 0
+  else
+    set index = 40
   end
+  alter vindex $index
+  tran 1n 6140n 0 20n
+  let vd = v(outp) - v(outn)
+  let level = vector(65)
+  let k = 0
+  while k < 65
+    let when = 1000e-9 + 80e-9 * k
+    meas tran level_v find vd at=$&when
+    let level[k] = level_v
+    let level_v = 1000
+    let k = k + 1
+  end
+  let fs = level[64] - level[0]
+  let lsb = fs / 64
+  let line = level[0] + lsb * vector(65)
+  let inl = abs(level - line) / lsb
+  let inl_ramp = maximum(inl)
+  if $code = 0
+    echo "inl_code0_lsb_index$index = $&inl_ramp"
+  else
+    echo "inl_code31_lsb_index$index = $&inl_ramp"
+  end
+  if inl_ramp > $inl_max
+    set inl_max = "$&inl_ramp"
+  end
+  if fs < $fs_min
+    set fs_min = "$&fs"
+  end
+  if fs > $fs_max
+    set fs_max = "$&fs"
+  end
+  meas tran supply_a find i(vdd) at=6120n
+  let supply_ua = -supply_a * 1e6
+  set supply_all_on = "$&supply_ua"
+  destroy all
 end
 
 * ------------------------------------------------------------------------------

@@ -2,7 +2,9 @@
 * ramp_host.inc    host side of the whole-circuit benches
 * ==============================================================================
 * The including deck sets the mode, index and fraction bits, the reference and
-* the reset release time as parameters.
+* the reset release time as parameters. A deck that reads timing from the pass
+* sets the control variable fine_from to the time at which the pass starts, in
+* a control block ahead of this file (see the run section at the end).
 
 * ------------------------------------------------------------------------------
 * Supply, reference current and ADC reference
@@ -43,12 +45,17 @@ vsf0   sf0    0 dc {vdd * fraction_b0}
 * ------------------------------------------------------------------------------
 * Controller in Icarus through d_cosim
 * ------------------------------------------------------------------------------
-* The input bridge's 0.3 ns stands for the controller's clock tree and
-* clock-to-output delay.
+* The co-simulation's 0.3 ns output delay stands for the controller's clock
+* tree and clock-to-output delay. The input bridge passes each crossing on
+* within 1 ps, while ngspice still takes short steps on the source's 100 ps
+* edge. ngspice may reject a step after the controller has moved on, and Icarus
+* cannot go back by more than the controller's 100 ps precision (design
+* notes, 4.1). With the 0.3 ns in the input bridge, the search at trtol 7 went
+* back by up to 0.25 ns at seven decisions.
 aindig [clk rst_n start mode1 mode0 si5 si4 si3 si2 si1 si0 sf2 sf1 sf0 cmp_out]
 + [d_clk d_rst_n d_start d_mode1 d_mode0 d_si5 d_si4 d_si3 d_si2 d_si1 d_si0
 +  d_sf2 d_sf1 d_sf0 d_cmp] host_in
-.model host_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=300p fall_delay=300p)
+.model host_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 actl [d_clk d_rst_n d_start d_mode1 d_mode0 d_si5 d_si4 d_si3 d_si2 d_si1 d_si0
 +     d_sf2 d_sf1 d_sf0 d_cmp]
@@ -64,7 +71,7 @@ actl [d_clk d_rst_n d_start d_mode1 d_mode0 d_si5 d_si4 d_si3 d_si2 d_si1 d_si0
 +  d_f2 d_f1 d_f0 d_t4 d_t3 d_t2 d_t1 d_t0 d_cmp_sample d_cmp_strobe d_cmp_enable
 +  d_sample d_busy d_done d_trim_valid d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_fault]
 + null controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ramp_controller.vvp"] delay=1p
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ramp_controller.vvp"] delay=300p
 
 * 100 ps edges into the blocks' own input inverters
 aoutdig [d_reset d_preset
@@ -118,7 +125,24 @@ cloadn outn 0 1p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-run
+* The controller and its bridges are XSPICE devices, and with them ngspice
+* lowers the truncation-error tolerance trtol of the whole circuit from its
+* default of 7 to 1. Reset and the range search are read from settled levels,
+* so they run at 7, the default of every deck without the controller. The
+* pass from fine_from runs at 1, because the step delay needs the switching of
+* the ring and the unit drivers resolved: against runs on a 0.1 ns step, trtol
+* 7 read it up to 0.48 ns late at tt, and trtol 1 reads it up to 0.08 ns late
+* at tt and 0.21 ns late at ss (design notes, 4.2).
+set xtrtol=7
+if $?fine_from
+  stop when time > $fine_from
+  run
+  delete all
+  unset xtrtol
+  resume
+else
+  run
+end
 wrdata ramp_wave.txt v(outp) v(outn) v(clk) v(rst_n) v(sample) v(trim_valid)
 + v(cmp_sample) v(cmp_strobe) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(fault)
 + v(refp) v(refn) v(t4) v(t3) v(t2) v(t1) v(t0) i(vsup)

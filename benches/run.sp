@@ -14,6 +14,13 @@ ramp run: reset, range search and one pass at index 40, fraction 5
 .param vrefn=0.3 vref=1.0
 .param t_release=277n
 
+* The pass starts with trim_valid at 2.1 us. Its timing is read at trtol 1
+* from 2.0875 us, between the falling edge at 2.075 us and the rising edge at
+* 2.1 us (ramp_host.inc, run section).
+.control
+set fine_from = 2.0875e-6
+.endc
+
 .include $ROOT/blocks/ramp_array.spice
 .include $ROOT/blocks/ramp_shift_register.spice
 .include $ROOT/blocks/ramp_top.spice
@@ -29,7 +36,8 @@ ramp run: reset, range search and one pass at index 40, fraction 5
 * chgtol at 1 pC lets the truncation-error control stop chasing the charge of
 * femtofarad nodes at every clock edge. It halved the run's Newton
 * iterations at tt_1v80_27C, and every figure moved by less than 0.001 LSB,
-* 0.001 % of full scale or 0.03 ns.
+* 0.001 % of full scale or 0.03 ns. The search runs at trtol 7 and the pass
+* at trtol 1 (see above).
 .option klu chgtol=1e-12
 .tran 0.2n 5.46u 0 2n
 

@@ -27,6 +27,8 @@ ramp trim: reset and range search
 * the run. Edges still get short steps from their breakpoints.
 * chgtol at 1 pC, as in the run deck: it took the search at tt_1v80_27C from
 * 654 to 297 CPU seconds and moved the landing by 0.001 % of full scale.
+* The search reads settled levels only, so it runs at trtol 7 throughout
+* (ramp_host.inc, run section).
 .option klu chgtol=1e-12
 .tran 0.2n 2.16u 0 2n
 

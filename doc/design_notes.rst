@@ -237,6 +237,13 @@ picoseconds after some clock edges, and the Icarus interface reported a time
 reversal, which voids the run. The controller's precision is now 100 ps, so a
 step back shorter than that is taken as the same instant.
 
+With the search at trtol 7 (4.2) the steps after a clock edge grew to 0.1 ns
+to 0.3 ns, and ngspice stepped back by up to 0.25 ns at seven decisions,
+because the controller then saw its clock 0.3 ns after the crossing, through
+the input bridge's delay. The input bridge now passes each crossing on within
+1 ps, on the clock's 100 ps edge where ngspice's steps are short, and the
+0.3 ns is the co-simulation's output delay.
+
 4.2 Run time
 ------------
 
@@ -316,6 +323,75 @@ The same option was tried on array_inl and array_settle at tt_1v80_27C
 saved 20 % and 15 % of their iterations but moved their figures by
 0.0002 LSB and 0.0015 LSB, so those decks keep the default.
 
+The trtol row above changed nothing because ngspice lowers trtol to 1 for the
+whole circuit whenever XSPICE devices are present (its log says "Reducing trtol
+to 1 for xspice 'A' devices"), and the controller and its bridges are such
+devices. Only the control variable xtrtol sets it. Every deck without the
+controller runs at the default of 7. The run deck was run at tt_1v80_27C on
+the extracted array at several values, and the step delays of the first eight
+steps of the pass were compared with a run to 2.65 us on a 0.1 ns step
+ceiling with the default chgtol (107,231 iterations, 1,852 CPU seconds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - Iterations, whole run
+     - Step delays against the 0.1 ns run
+   * - 1 (as before)
+     - 41,368
+     - -0.005 ns to +0.084 ns
+   * - 2
+     - 33,552
+     - -0.16 ns to +0.08 ns
+   * - 3
+     - 32,462
+     - -0.26 ns to -0.03 ns
+   * - 7
+     - 30,865
+     - +0.01 ns to +0.48 ns
+
+The steps, the landing and the power moved by under 0.001 LSB, 0.004 % of full
+scale and 0.1 uW at every value. A 0.5 ns step ceiling at trtol 1 (61,583
+iterations) moved the step delays by under 0.01 ns and the steps by under
+0.0005 LSB. So the step delay needs trtol 1: the switching of the ring and the
+unit drivers is resolved only as far as the truncation control asks, and a
+looser control places it a fraction of a step early or late. At trtol 1 it
+reads up to 0.08 ns late, on the safe side. The search is read from settled
+levels.
+
+The run and trim decks now run reset and the search at trtol 7 (xtrtol). The
+run deck stops at 2.0875 us, just before the pass, and resumes at trtol 1
+(ramp_host.inc). At trtol 7 the search first stepped back past the
+controller's time by up to 0.25 ns at seven decisions of every run (see 4.1),
+because the input bridge held the controller's 0.3 ns, so that the controller
+saw the clock while ngspice took 0.1 ns to 0.3 ns steps. The 0.3 ns is now
+the co-simulation's output delay, and the input bridge passes each crossing
+on within 1 ps, while ngspice still takes short steps on the clock's 100 ps
+edge. At trtol 1 this move alone saved 1.5 % of the iterations and left every
+figure within 1e-4 of its value. No step back was reported in the runs that
+followed (run bench at the three corners, trim bench with its nine runs).
+
+With these decks the run bench at tt_1v80_27C took 37,010 iterations and
+694 CPU seconds by ngspice's count (41,368 and 711 before, each on a machine
+loaded to about 2 on 8 cores), and its figures moved from the CI run's by
+under 0.001 LSB in the steps, 0.001 % in the landing and 0.007 ns in the step
+delay. The 10-minute aim is still not met. The pass at trtol 1 is now three
+fifths of the run's iterations, and its cost per iteration is two thirds the
+extracted array's (the first 1.2 us with the array left out took a third of
+the CPU time).
+
+The same comparison with a run on a 0.1 ns step ceiling was made at
+ss_1v62_m40C (default chgtol and trtol 1, to 2.65 us): the run deck read the
+first eight step delays 0.04 ns to 0.21 ns late, so the step delay printed at
+ss errs on the safe side by up to about 0.2 ns. At ss_1v62_m40C and ff_1v98_85C the figures stayed within
+0.02 ns and 0.001 LSB of the CI run's (``signoff sim``). The trim bench took
+3.6 minutes a run against 4.7 under the same load. Seven of its eight
+mismatch samples at tt_1v80_27C landed on the same code, within 0.005 % of
+full scale. Sample 4 landed on code 11 at +2.98 % instead of code 12 at
++5.14 %: code 11's full scale lies within 0.005 % of the comparator's
+threshold, where the decision goes either way.
+
 4.3 Inject bus lost in the co-simulation
 ----------------------------------------
 
@@ -392,6 +468,13 @@ on the schematic at ss). array_settle now places breakpoints every 10 ps for
 3 ns after the unit's two edges. With them the dip is 31.1 mV at ss_1v62_m40C
 and 36.4 mV at ff_1v98_85C on the extracted array (``signoff sim``), and the
 settling error is 0.088 LSB and 0.086 LSB there.
+
+The grid cost the bench about 6,000 Newton iterations in each of its four
+transients, and only the 50 ns ramp reads the dip. The settled ramp now delays
+the grid past its end. At tt_1v80_27C (``signoff sim``, extracted array) the
+bench's wall time fell from 12.1 to 9.5 minutes, the dip and the settling
+error did not move, and the hold and full-scale step errors moved by under
+1e-4 LSB.
 
 5.5 Full-scale step recovering through the bias
 -----------------------------------------------

@@ -206,12 +206,13 @@ from its schematic. Other runs are schematic unless they say extracted.
        edge.
      - CPU time of each run (ngspice's own count at tt_1v80_27C); README
        section 8 for the CI run
-     - Improved, 10-minute aim not met: 657 CPU seconds (11 minutes) at
-       tt_1v80_27C, under half of the 40-minute limit, against 1,630 before
-       (extracted array). Every figure moved by less than 0.001 LSB. Seven
-       deck changes were tried (design notes, 4.2), and the rest of the
-       time goes to about 20 timepoints at each of the four clock-phase edges
-       of every cycle, where all 64 ring units switch
+     - Improved, 10-minute aim not met: 37,010 Newton iterations and 694
+       CPU seconds (11.6 minutes) at tt_1v80_27C, under half of the 40-minute
+       limit, against 85,597 and 1,630 before (extracted array). Reset and the
+       search now run at trtol 7 and the pass at trtol 1, which the step delay
+       needs (design notes, 4.2). Every figure moved by less than 0.001 LSB.
+       Two thirds of the cost of an iteration is the extracted array's, and
+       three fifths of the iterations are the pass's
    * - R4
      - At ss_1v62_m40C the steering pair broke before it made when a unit
        turned on, because the first inverter pulled down through a short
@@ -313,6 +314,18 @@ from its schematic. Other runs are schematic unless they say extracted.
        ``make test`` call it.
      - ``make run`` in a fresh clone
      - Fixed
+   * - R13
+     - The step delay is read where the ring and the unit drivers switch,
+       which the run deck resolves only as far as its truncation control
+       asks. Looser settings read it up to 0.26 ns early or 0.48 ns late at
+       tt_1v80_27C, while the steps moved by under 0.001 LSB.
+     - Risks step_delay
+     - The pass runs at trtol 1, which reads it late (on the safe side).
+     - Runs on a 0.1 ns step ceiling with the default chgtol to 2.65 us, at
+       tt_1v80_27C and ss_1v62_m40C, against the run deck, first eight steps
+       of the pass (design notes, 4.2); not run at ff_1v98_85C
+     - Covered: the run deck reads 0.00 ns to 0.08 ns late at tt and 0.04 ns
+       to 0.21 ns late at ss
 
 3 Range fault with a shorted reference
 ======================================
