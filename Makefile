@@ -17,8 +17,19 @@ all: rtl
 # ------------------------------------------------------------------------------
 # Python packages
 # ------------------------------------------------------------------------------
+# A Python that refuses installs of its own (an externally managed system
+# Python) gets a virtual environment under build/, which stands first on PATH
+# for every recipe, so that the benches' python3 is the same.
+PACKAGES := numpy pytest matplotlib gdstk
+VENV     := $(BUILD)/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk 2>&1 | grep -v "^WARNING: Running pip as" || true
+	@if ! $(PYTHON) -c "import numpy, pytest, matplotlib, gdstk" 2>/dev/null; then \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES) 2>/dev/null || \
+	    { python3 -m venv --system-site-packages $(VENV) && \
+	      $(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES); }; \
+	fi
 	$(PYTHON) -c "import numpy, pytest, matplotlib, gdstk"
 
 # ------------------------------------------------------------------------------
