@@ -370,27 +370,30 @@ the co-simulation's output delay, and the input bridge passes each crossing
 on within 1 ps, while ngspice still takes short steps on the clock's 100 ps
 edge. At trtol 1 this move alone saved 1.5 % of the iterations and left every
 figure within 1e-4 of its value. No step back was reported in the runs that
-followed (run bench at the three corners, trim bench with its nine runs).
+followed (run bench at the three corners, trim bench with its nine runs,
+both in ``signoff sim`` and in the CI run of commit 31711c2).
 
 With these decks the run bench at tt_1v80_27C took 37,010 iterations and
 694 CPU seconds by ngspice's count (41,368 and 711 before, each on a machine
-loaded to about 2 on 8 cores), and its figures moved from the CI run's by
-under 0.001 LSB in the steps, 0.001 % in the landing and 0.007 ns in the step
-delay. The 10-minute aim is still not met. The pass at trtol 1 is now three
-fifths of the run's iterations, and its cost per iteration is two thirds the
-extracted array's (the first 1.2 us with the array left out took a third of
-the CPU time).
+loaded to about 2 on 8 cores), and its figures moved from those of the CI run
+of commit 9152435 by under 0.001 LSB in the steps, 0.001 % in the landing and
+0.007 ns in the step delay. At ss_1v62_m40C and ff_1v98_85C they stayed
+within 0.02 ns and 0.001 LSB of that CI run's (``signoff sim``), and the CI
+run of commit 31711c2 gave the same figures. The 10-minute aim is still not
+met. The pass at trtol 1 now holds two thirds of the run's timepoints, and two
+thirds of the cost of an iteration is the extracted array's (the first 1.2 us
+with the array left out took a third of the CPU time).
+
+The trim bench took 3.6 minutes a run against 4.7 under the same load. Seven
+of its eight mismatch samples at tt_1v80_27C landed on the same code, within
+0.005 % of full scale. Sample 4 landed on code 11 at +2.98 % instead of code
+12 at +5.14 %: code 11's full scale lies within 0.005 % of the comparator's
+threshold, where the decision goes either way.
 
 The same comparison with a run on a 0.1 ns step ceiling was made at
 ss_1v62_m40C (default chgtol and trtol 1, to 2.65 us): the run deck read the
 first eight step delays 0.04 ns to 0.21 ns late, so the step delay printed at
-ss errs on the safe side by up to about 0.2 ns. At ss_1v62_m40C and ff_1v98_85C the figures stayed within
-0.02 ns and 0.001 LSB of the CI run's (``signoff sim``). The trim bench took
-3.6 minutes a run against 4.7 under the same load. Seven of its eight
-mismatch samples at tt_1v80_27C landed on the same code, within 0.005 % of
-full scale. Sample 4 landed on code 11 at +2.98 % instead of code 12 at
-+5.14 %: code 11's full scale lies within 0.005 % of the comparator's
-threshold, where the decision goes either way.
+ss errs on the safe side by up to about 0.2 ns.
 
 4.3 Inject bus lost in the co-simulation
 ----------------------------------------

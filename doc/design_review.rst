@@ -58,7 +58,7 @@ from its schematic, unless they name another run.
      - Risks full_scale_trimmed_mismatch
      - The two-state comparison measures FS itself. Loads are 1.41 um wide.
      - full_scale_trimmed_mismatch, 8 samples with load mismatch
-     - Covered: +3.58 % to +5.14 % (CI run)
+     - Covered: +2.98 % to +5.07 % (CI run)
    * - 5
      - The offset budget assumed a front-end gain of 2, and a passive front
        end gives at most 1.31.
@@ -83,7 +83,8 @@ from its schematic, unless they name another run.
      - Recounted; CI prints its wall time and the README records each bench's
        CPU time.
      - .ci/run wall time; README section 6
-     - Not met: 41.7 minutes on 8 cores in the last CI run (case R3)
+     - Not met: 35.7 minutes on 8 cores in the CI run of commit 31711c2,
+       against 41.7 before (case R3)
    * - 8
      - Dead time and gate delays put the output step about 5 ns after the
        falling edge at ss.
@@ -91,7 +92,8 @@ from its schematic, unless they name another run.
      - Dead time 0.5 to 1.5 ns; step within 4.5 ns at ss.
      - run bench prints step_delay_ns at every corner (row step_delay, edge
        to a tenth of the step)
-     - Covered: 3.74 ns at ss (CI run)
+     - Covered: 3.72 ns at ss (CI run), read up to about 0.2 ns late
+       (case R13)
    * - 9
      - The code-16 full scale sat 0.12 % under the threshold at tt and the
        trim range was off-centre.
@@ -181,8 +183,8 @@ from its schematic. Other runs are schematic unless they say extracted.
        decision's trial code is printed as confirm_code.
      - pytest test_failed_confirmation_reads_the_delivered_code; trim and run
        benches
-     - Fixed: trim_valid at 37 cycles at every corner; landing +3.58 % to
-       +5.14 % over 8 samples (trim bench, CI run, extracted array)
+     - Fixed: trim_valid at 37 cycles at every corner; landing +2.98 % to
+       +5.07 % over 8 samples (trim bench, CI run, extracted array)
    * - R2
      - Devices copied with m in ramp_bias got one mismatch draw with a single
        device's sigma, so the untrimmed full scale spread from -9 % to +31 %
@@ -212,7 +214,7 @@ from its schematic. Other runs are schematic unless they say extracted.
        search now run at trtol 7 and the pass at trtol 1, which the step delay
        needs (design notes, 4.2). Every figure moved by less than 0.001 LSB.
        Two thirds of the cost of an iteration is the extracted array's, and
-       three fifths of the iterations are the pass's
+       two thirds of the timepoints are the pass's
    * - R4
      - At ss_1v62_m40C the steering pair broke before it made when a unit
        turned on, because the first inverter pulled down through a short

@@ -27,7 +27,7 @@ ramp_top wires the analog blocks. ramp_controller (rtl/) runs the range search a
 
 ## 2 Results
 
-The table below gives the main figures at tt_1v80_27C. Each comes from the CI run of commit 9152435, and says whether it was simulated with the extracted array (capacitance only), with every other block from its schematic with junction areas and estimated wire loads, or with the model. The figures at the other corners are in section 8.
+The table below gives the main figures at tt_1v80_27C. Each comes from the CI run of commit 31711c2, and says whether it was simulated with the extracted array (capacitance only), with every other block from its schematic with junction areas and estimated wire loads, or with the model. The figures at the other corners are in section 8.
 
 | Figure | Limit | tt_1v80_27C | Bench | From |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ The table below gives the main figures at tt_1v80_27C. Each comes from the CI ru
 | Trim code reached | printed | 13 | run | extracted array |
 | Cycles from reset release to the final code | at most 40 | 37 | run | extracted array |
 | Supply power at 20 MHz, IREF included | at most 1.3 mW | 0.274 mW | run | extracted array |
-| Falling CLK edge to a tenth of an output step | at most 4.5 ns | 2.68 ns | run | extracted array |
+| Falling CLK edge to a tenth of an output step | at most 4.5 ns | 2.69 ns | run | extracted array |
 | Settling error 20 ns after each step (70 ns after the full-scale step) | at most 0.1 LSB | 0.071 LSB | array_settle | extracted array |
 | End-point INL, nominal devices | at most 0.1 LSB | 0.0048 LSB | array_inl | extracted array |
 | Largest INL_k estimate error, 40 samples, 100 host ADCs | at most 1.0 ADC LSB (stretch 0.5) | 0.439 ADC LSB | model | model |
@@ -52,7 +52,7 @@ The table below gives the main figures at tt_1v80_27C. Each comes from the CI ru
 | Comparator offset sigma referred to FS, 16 samples | printed | 1.67 mV | comparator | schematic |
 | Area of the drawn array | printed | 10,666 um2 | array.toml | layout |
 
-The plot below is from the run bench at tt_1v80_27C in the same CI run, drawn by doc/plot_ramp.py as `make run` draws it.
+The plot below is from the run bench at tt_1v80_27C in the CI run of commit 9152435, drawn by doc/plot_ramp.py as `make run` draws it. The run deck has changed since only in its truncation tolerance during the search and in where the controller's 0.3 ns delay sits (design notes, 4.1 and 4.2), and the figures of that run and of the latest differ by under 0.001 LSB, 0.001 % of full scale and 0.02 ns.
 
 ![Range search and one pass](doc/ramp_run.png)
 
@@ -65,7 +65,7 @@ Calibration is the range search that starts every test, and needs no host action
 3. Wait for trim_valid, 37 cycles after start. trim_code then holds the code reached, and range_fault tells the host that no code could be trusted (the search ended at code 0, or no code reached the threshold).
 4. Convert at every rising edge of clk that follows a cycle with sample high, until done.
 
-The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % above the ADC's range plus at most one trim step (1.4 % to 2.0 % of full scale). The table below gives the trim code reached with nominal devices. The corner codes come from the run bench in the CI run, and the crossing codes from the bias bench (`make crossings`, extracted array as drawn before the switch driver was resized), as the next whole code above the threshold. The bias and the cells' current devices are unchanged since those crossing runs.
+The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % above the ADC's range, less the comparator's offset, plus at most one trim step (1.4 % to 2.0 % of full scale). The table below gives the trim code reached with nominal devices. The corner codes come from the run bench in the CI run, and the crossing codes from the bias bench (`make crossings`, extracted array as drawn before the switch driver was resized), as the next whole code above the threshold. The bias and the cells' current devices are unchanged since those crossing runs.
 
 | Condition | Code reached | Source |
 |---|---|---|
@@ -80,7 +80,7 @@ The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % a
 | sf, 1.62 V, -40 C | 15 | bias bench |
 | fs, 1.62 V, -40 C | 15 | bias bench |
 
-The trim leaves at least 6.6 % of IREF headroom at either end at every corner and crossing (bias bench with the extracted array, in the CI run and in the runs of `make crossings`). Over 8 mismatch samples at tt_1v80_27C the search lands between +3.58 % and +5.14 % (trim bench, CI run, extracted array), and the trim headroom is at least 21.4 % at the top and 23.7 % at the bottom (bias bench, CI run, extracted array).
+The trim leaves at least 6.6 % of IREF headroom at either end at every corner and crossing (bias bench with the extracted array, in the CI run and in the runs of `make crossings`). Over 8 mismatch samples at tt_1v80_27C the search lands between +2.98 % and +5.07 % (trim bench, CI run, extracted array), and the trim headroom is at least 21.4 % at the top and 23.7 % at the bottom (bias bench, CI run, extracted array).
 
 The comparator is not trimmed. Its threshold error referred to full scale is within +-0.81 mV over the corners and crossings with nominal devices, and its offset sigma over 16 samples at tt_1v80_27C is 1.67 mV (comparator bench, schematic).
 
@@ -129,7 +129,7 @@ From start, two cycles hold all units off at trim code 16. The range search then
 
 The passes follow. Each takes 66 cycles: two with all units off, then one more unit on each cycle from the index point, wrapping past unit 63. sample marks the 65 settled levels, and the level converted after the n-th sample of a pass has n - 1 units on. A new pass's reset and fraction code act only after the host has converted level 64 of the pass before. A full test runs index 0 to 63 for each fraction code 0 to 7, 33,280 levels in 33,828 cycles from start (1.69 ms at 20 MHz).
 
-The diagram below shows the search and the start of the pass from the run bench at tt_1v80_27C in the CI run (extracted array), drawn by doc/plot_timing.py.
+The diagram below shows the search and the start of the pass from the run bench at tt_1v80_27C in the CI run of commit 9152435 (extracted array), drawn by doc/plot_timing.py.
 
 ![Search and one pass](doc/ramp_timing.png)
 
@@ -160,7 +160,7 @@ A single index point leaves each code with about two levels and keeps the cells'
 
 CI runs two configurations, whole. signoff/ramp.toml holds every row of the specification and the project's own rows at tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low), with 8 mismatch samples for the trim and trim-headroom rows, 16 for the comparator offset and 40 for the model. It simulates the extracted array (capacitance only) in every deck and command, and every other block from its schematic. signoff's own table calls these rows schematic, because the configuration is of kind models. signoff/array.toml holds the drawn array alone to DRC, LVS and its end-point INL at the same corners. signoff/pending lists no row and no part, and CI prints it.
 
-Every figure in the table below comes from the CI run of signoff/ramp.toml, with the extracted array.
+Every figure in the table below comes from the CI run of signoff/ramp.toml at commit 31711c2, with the extracted array.
 
 | Figure | Limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
 |---|---|---|---|---|
@@ -171,7 +171,7 @@ Every figure in the table below comes from the CI run of signoff/ramp.toml, with
 | Trim code | printed | 13 | 9 | 20 |
 | Cycles to the final code | at most 40 | 37 | 37 | 37 |
 | Supply power (mW) | at most 1.3 at tt | 0.274 | 0.232 | 0.362 |
-| Edge to a tenth of a step (ns) | at most 4.5 | 2.68 | 3.74 | 2.25 |
+| Edge to a tenth of a step (ns) | at most 4.5 | 2.69 | 3.72 | 2.25 |
 | Level movement within 3 ns after sampling (LSB) | at most 0.1 | 0.013 | 0.019 | 0.010 |
 | Settling error (LSB) | at most 0.1 | 0.071 | 0.088 | 0.086 |
 | Common-source dip of a switching unit (mV) | at most 50 | 33.1 | 31.1 | 36.4 |
@@ -192,32 +192,32 @@ The four planted faults are caught in the CI run: unit 37 drawn with its steerin
 
 Before the corners were closed, each block's shortest bench was run at seven crossings of the specification's ranges (`make crossings`): ss at 1.62 V and -40 C with low passives, ss at 1.62 V and 85 C with low passives, ff at 1.62 V and 85 C, ff at 1.98 V and -40 C with high passives, ff at 1.98 V and 85 C with high passives, and sf and fs at 1.62 V and -40 C. Every block met its rows there. doc/design_notes.rst, section 6, gives each figure with its run.
 
-The CI run took 2,500 s of wall time on 8 cores (41.7 minutes), against the 30-minute aim. signoff/ramp.toml took 1,903 s in its spec check and 536 s in its faults check, which runs after it, and signoff/array.toml ran beside it. The report gives no time for each bench, so the table below takes each run's wall time from its run folder, on a machine loaded to about 8 on 8 cores. Each run uses one thread (the flow two), so its CPU time is at most its wall time. The run bench took 657 CPU seconds at tt_1v80_27C by ngspice's own count in a separate run made before the switch driver was resized (design notes, 4.2), above the 10-minute aim and under half of its 40-minute limit.
+The CI run of commit 31711c2 took 2,139 s of wall time on 8 cores (35.7 minutes) on a fresh clone with an empty HOME, against the 30-minute aim (2,500 s for the CI run of commit 9152435). signoff/ramp.toml took 1,754 s in its spec check and 305 s in its faults check, which runs after it, and signoff/array.toml ran beside it. The report gives no time for each bench, so the table below takes each run's wall time from its run folder, on a machine loaded to about 8 on 8 cores. Each run uses one thread (the flow two), so its CPU time is at most its wall time. The run bench took 37,010 Newton iterations and 694 CPU seconds at tt_1v80_27C by ngspice's own count in a separate run (design notes, 4.2), above the 10-minute aim and under half of its 40-minute limit. Against the run of 9152435, the search in the run and trim decks runs at the simulator's default truncation tolerance (the pass keeps the tight one that its step delay needs), array_settle places its 10 ps breakpoints in its fast ramp only, and array_inl runs one index point at each trim end.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| run | 3 corners | 13.6 to 14.5 | 42 |
-| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 4.6 to 7.8 | 57 |
-| comparator | 3 corners, 16 samples | 0.7 to 1.0 | 16 |
-| array_settle | 3 corners | 13.0 to 13.9 | 40 |
-| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 3.7 to 7.6 | 50 |
-| shift_register | 3 corners | 4.3 to 4.6 | 14 |
+| run | 3 corners | 11.7 to 12.6 | 36 |
+| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 3.4 to 4.9 | 39 |
+| comparator | 3 corners, 16 samples | 0.8 to 1.2 | 19 |
+| array_settle | 3 corners | 10.8 to 11.1 | 33 |
+| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 2.3 to 3.7 | 26 |
+| shift_register | 3 corners | 6.2 to 6.4 | 19 |
 | bias | 3 corners, 8 samples | 0.4 to 0.5 | 5 |
-| noise | 3 corners | 0.1 to 0.2 | 1 |
-| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.6 to 2.4 | 36 |
-| agree | 3 corners | 2.0 to 2.5 | 7 |
+| noise | 3 corners | 0.2 to 0.3 | 1 |
+| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.5 to 2.5 | 35 |
+| agree | 3 corners | 2.1 to 2.7 | 7 |
 | logic | 1, and 1 under the fault | 0.1 | 0.2 |
-| flow | 1, on two threads | 5.4 | 5 |
-| Total | | | about 272 |
+| flow | 1, on two threads | 5.9 | 6 |
+| Total | | | about 226 |
 
 ## 9 Use
 
-Two commands cover normal work. Both install the Python packages that they use (NumPy, pytest, matplotlib and gdstk) and build the controller and the array's GDS first.
+Two commands cover normal work. Both install the Python packages that they use (NumPy, pytest, matplotlib and gdstk) and build the controller and the array's GDS first. Where the system Python refuses installs of its own, `make setup` puts the packages in a virtual environment under build/venv, which stands first on PATH for every recipe.
 
 | Command | What it does |
 |---|---|
-| `make run` | Runs the whole circuit at tt_1v80_27C (reset, range search, one pass at index 40 and fraction 5) and plots the ramp to doc/ramp_run.png |
-| `make test` | What CI runs: pytest on the measurement and host code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole |
+| `make run` | Runs the whole circuit at tt_1v80_27C (reset, range search, one pass at index 40 and fraction 5) and plots the ramp to doc/ramp_run.png, in about 13 minutes (the run bench took 11.7 to 12.6 minutes a corner in the CI run of commit 31711c2) |
+| `make test` | What CI runs: pytest on the measurement and host code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole, in about 36 minutes on 8 cores |
 
 The project needs ngspice 45 with d_cosim and libvvp, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off.
 
