@@ -21,16 +21,15 @@ all: rtl
 # Python) gets a virtual environment under build/, which stands first on PATH
 # for every recipe, so that the benches' python3 is the same.
 PACKAGES := numpy pytest matplotlib gdstk
+IMPORTED := $(PYTHON) -c "import numpy, pytest, matplotlib, gdstk"
+PIP      := -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 VENV     := $(BUILD)/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 setup:
-	@if ! $(PYTHON) -c "import numpy, pytest, matplotlib, gdstk" 2>/dev/null; then \
-	    $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES) 2>/dev/null || \
-	    { python3 -m venv --system-site-packages $(VENV) && \
-	      $(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES); }; \
-	fi
-	$(PYTHON) -c "import numpy, pytest, matplotlib, gdstk"
+	@$(IMPORTED) 2>/dev/null || $(PYTHON) $(PIP) 2>/dev/null || \
+	    { $(PYTHON) -m venv --system-site-packages $(VENV) && $(VENV)/bin/python3 $(PIP); }
+	$(IMPORTED)
 
 # ------------------------------------------------------------------------------
 # Controller for d_cosim

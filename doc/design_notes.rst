@@ -240,9 +240,10 @@ step back shorter than that is taken as the same instant.
 With the search at trtol 7 (4.2) the steps after a clock edge grew to 0.1 ns
 to 0.3 ns, and ngspice stepped back by up to 0.25 ns at seven decisions,
 because the controller then saw its clock 0.3 ns after the crossing, through
-the input bridge's delay. The input bridge now passes each crossing on within
-1 ps, on the clock's 100 ps edge where ngspice's steps are short, and the
-0.3 ns is the co-simulation's output delay.
+the input bridge's delay (run and trim benches at tt_1v80_27C and the run
+bench at ss_1v62_m40C, ``signoff sim``, extracted array). The input bridge now
+passes each crossing on within 1 ps, on the clock's 100 ps edge where
+ngspice's steps are short, and the 0.3 ns is the co-simulation's output delay.
 
 4.2 Run time
 ------------
@@ -384,14 +385,17 @@ met. The pass at trtol 1 now holds two thirds of the run's timepoints, and two
 thirds of the cost of an iteration is the extracted array's (the first 1.2 us
 with the array left out took a third of the CPU time).
 
-The trim bench took 3.6 minutes a run against 4.7 under the same load. Seven
-of its eight mismatch samples at tt_1v80_27C landed on the same code, within
+The trim bench (``signoff sim`` at tt_1v80_27C, extracted array) took 3.6
+minutes a run against 4.7 with the old deck under the same load. Seven of its
+eight mismatch samples at tt_1v80_27C landed on the same code, within
 0.005 % of full scale. Sample 4 landed on code 11 at +2.98 % instead of code
-12 at +5.14 %: code 11's full scale lies within 0.005 % of the comparator's
-threshold, where the decision goes either way.
+12 at +5.14 %, in those runs and in the CI run of commit 31711c2: code 11's
+full scale lies within 0.005 % of the comparator's threshold, where the
+decision goes either way.
 
 The same comparison with a run on a 0.1 ns step ceiling was made at
-ss_1v62_m40C (default chgtol and trtol 1, to 2.65 us): the run deck read the
+ss_1v62_m40C (default chgtol and trtol 1, to 2.65 us, extracted array): the
+run deck read the
 first eight step delays 0.04 ns to 0.21 ns late, so the step delay printed at
 ss errs on the safe side by up to about 0.2 ns.
 

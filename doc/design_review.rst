@@ -325,7 +325,8 @@ from its schematic. Other runs are schematic unless they say extracted.
      - The pass runs at trtol 1, which reads it late (on the safe side).
      - Runs on a 0.1 ns step ceiling with the default chgtol to 2.65 us, at
        tt_1v80_27C and ss_1v62_m40C, against the run deck, first eight steps
-       of the pass (design notes, 4.2); not run at ff_1v98_85C
+       of the pass, extracted array (design notes, 4.2); not run at
+       ff_1v98_85C
      - Covered: the run deck reads 0.00 ns to 0.08 ns late at tt and 0.04 ns
        to 0.21 ns late at ss
 

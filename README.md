@@ -158,7 +158,7 @@ A single index point leaves each code with about two levels and keeps the cells'
 
 ## 8 Verification status
 
-CI runs two configurations, whole. signoff/ramp.toml holds every row of the specification and the project's own rows at tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low), with 8 mismatch samples for the trim and trim-headroom rows, 16 for the comparator offset and 40 for the model. It simulates the extracted array (capacitance only) in every deck and command, and every other block from its schematic. signoff's own table calls these rows schematic, because the configuration is of kind models. signoff/array.toml holds the drawn array alone to DRC, LVS and its end-point INL at the same corners. signoff/pending lists no row and no part, and CI prints it.
+CI runs two configurations, whole. signoff/ramp.toml holds every row of the specification and the project's own rows at tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low), with 8 mismatch samples for the trim and trim-headroom rows, 16 for the comparator offset and 40 for the model. It simulates the extracted array (capacitance only) in every deck and command, and every other block from its schematic. signoff's own table calls these rows schematic, because the configuration is of kind models. signoff/array.toml holds the drawn array alone to DRC, LVS and its end-point INL at the same corners. signoff/pending lists no row of the specification and no part. It holds the project's two unmet aims, the run bench's CPU time and CI's wall time, with their figures, and CI prints it.
 
 Every figure in the table below comes from the CI run of signoff/ramp.toml at commit 31711c2, with the extracted array.
 
@@ -192,7 +192,7 @@ The four planted faults are caught in the CI run: unit 37 drawn with its steerin
 
 Before the corners were closed, each block's shortest bench was run at seven crossings of the specification's ranges (`make crossings`): ss at 1.62 V and -40 C with low passives, ss at 1.62 V and 85 C with low passives, ff at 1.62 V and 85 C, ff at 1.98 V and -40 C with high passives, ff at 1.98 V and 85 C with high passives, and sf and fs at 1.62 V and -40 C. Every block met its rows there. doc/design_notes.rst, section 6, gives each figure with its run.
 
-The CI run of commit 31711c2 took 2,139 s of wall time on 8 cores (35.7 minutes) on a fresh clone with an empty HOME, against the 30-minute aim (2,500 s for the CI run of commit 9152435). signoff/ramp.toml took 1,754 s in its spec check and 305 s in its faults check, which runs after it, and signoff/array.toml ran beside it. The report gives no time for each bench, so the table below takes each run's wall time from its run folder, on a machine loaded to about 8 on 8 cores. Each run uses one thread (the flow two), so its CPU time is at most its wall time. The run bench took 37,010 Newton iterations and 694 CPU seconds at tt_1v80_27C by ngspice's own count in a separate run (design notes, 4.2), above the 10-minute aim and under half of its 40-minute limit. Against the run of 9152435, the search in the run and trim decks runs at the simulator's default truncation tolerance (the pass keeps the tight one that its step delay needs), array_settle places its 10 ps breakpoints in its fast ramp only, and array_inl runs one index point at each trim end.
+The CI run of commit 31711c2 took 2,139 s of wall time on 8 cores (35.7 minutes) on a fresh clone with an empty HOME, against the 30-minute aim (2,500 s for the CI run of commit 9152435). signoff/ramp.toml took 1,754 s in its spec check and 305 s in its faults check, which runs after it, and signoff/array.toml ran beside it. The report gives no time for each bench, so the table below takes each run's wall time from its run folder, on a machine loaded to about 8 on 8 cores. Each ngspice run uses one thread, so its CPU time is at most its wall time, and every bench stays under half of its minutes (run 40, array_settle 30, shift_register 20, model and agree 10, the others 30). The flow runs on two threads: its steps' own logs give 7.2 CPU minutes against its 20. The run bench took 37,010 Newton iterations and 694 CPU seconds at tt_1v80_27C by ngspice's own count in a separate run (design notes, 4.2), above the 10-minute aim and under half of its 40-minute limit. Against the run of 9152435, the search in the run and trim decks runs at the simulator's default truncation tolerance (the pass keeps the tight one that its step delay needs), array_settle places its 10 ps breakpoints in its fast ramp only, and array_inl runs one index point at each trim end.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
