@@ -83,7 +83,7 @@ from its schematic, unless they name another run.
      - Recounted; CI prints its wall time and the README records each bench's
        CPU time.
      - .ci/run wall time; README section 6
-     - Not met: 35.7 minutes on 8 cores in the CI run of commit 31711c2,
+     - Not met: 32.3 minutes on 8 cores in the CI run of commit a58d220,
        against 41.7 before (case R3)
    * - 8
      - Dead time and gate delays put the output step about 5 ns after the

@@ -192,23 +192,23 @@ The four planted faults are caught in the CI run: unit 37 drawn with its steerin
 
 Before the corners were closed, each block's shortest bench was run at seven crossings of the specification's ranges (`make crossings`): ss at 1.62 V and -40 C with low passives, ss at 1.62 V and 85 C with low passives, ff at 1.62 V and 85 C, ff at 1.98 V and -40 C with high passives, ff at 1.98 V and 85 C with high passives, and sf and fs at 1.62 V and -40 C. Every block met its rows there. doc/design_notes.rst, section 6, gives each figure with its run.
 
-The CI run of commit 31711c2 took 2,139 s of wall time on 8 cores (35.7 minutes) on a fresh clone with an empty HOME, against the 30-minute aim (2,500 s for the CI run of commit 9152435). signoff/ramp.toml took 1,754 s in its spec check and 305 s in its faults check, which runs after it, and signoff/array.toml ran beside it. The report gives no time for each bench, so the table below takes each run's wall time from its run folder, on a machine loaded to about 8 on 8 cores. Each ngspice run uses one thread, so its CPU time is at most its wall time, and every bench stays under half of its minutes (run 40, array_settle 30, shift_register 20, model and agree 10, the others 30). The flow runs on two threads: its steps' own logs give 7.2 CPU minutes against its 20. The run bench took 37,010 Newton iterations and 694 CPU seconds at tt_1v80_27C by ngspice's own count in a separate run (design notes, 4.2), above the 10-minute aim and under half of its 40-minute limit. Against the run of 9152435, the search in the run and trim decks runs at the simulator's default truncation tolerance (the pass keeps the tight one that its step delay needs), array_settle places its 10 ps breakpoints in its fast ramp only, and array_inl runs one index point at each trim end.
+The CI run of commit a58d220 took 1,939 s of wall time on 8 cores (32.3 minutes) on a fresh clone with an empty HOME, against the 30-minute aim (2,139 s for commit 31711c2 and 2,500 s for commit 9152435). signoff/ramp.toml took 1,614 s in its spec check and 250 s in its faults check, which runs after it, and signoff/array.toml ran beside it. The report gives no time for each bench, so the table below takes each run's wall time from its run folder, on a machine loaded to about 8 on 8 cores. Each ngspice run uses one thread, so its CPU time is at most its wall time, and every bench stays under half of its minutes (run 40, array_settle 30, shift_register 20, model and agree 10, the others 30). The flow runs on two threads: its steps' own logs give 5.7 CPU minutes against its 20. The run bench took 37,010 Newton iterations and 694 CPU seconds at tt_1v80_27C by ngspice's own count in a separate run (design notes, 4.2), above the 10-minute aim and under half of its 40-minute limit. Against the run of 9152435, the search in the run and trim decks runs at the simulator's default truncation tolerance (the pass keeps the tight one that its step delay needs), array_settle places its 10 ps breakpoints in its fast ramp only, and array_inl runs one index point at each trim end.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| run | 3 corners | 11.7 to 12.6 | 36 |
-| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 3.4 to 4.9 | 39 |
-| comparator | 3 corners, 16 samples | 0.8 to 1.2 | 19 |
-| array_settle | 3 corners | 10.8 to 11.1 | 33 |
-| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 2.3 to 3.7 | 26 |
-| shift_register | 3 corners | 6.2 to 6.4 | 19 |
-| bias | 3 corners, 8 samples | 0.4 to 0.5 | 5 |
-| noise | 3 corners | 0.2 to 0.3 | 1 |
-| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.5 to 2.5 | 35 |
-| agree | 3 corners | 2.1 to 2.7 | 7 |
+| run | 3 corners | 12.1 to 13.2 | 38 |
+| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 3.7 to 5.4 | 42 |
+| comparator | 3 corners, 16 samples | 0.8 to 1.1 | 19 |
+| array_settle | 3 corners | 9.5 to 10.1 | 29 |
+| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 1.9 to 3.9 | 24 |
+| shift_register | 3 corners | 4.5 to 4.6 | 14 |
+| bias | 3 corners, 8 samples | 0.4 | 4 |
+| noise | 3 corners | 0.2 | 1 |
+| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.5 to 1.8 | 32 |
+| agree | 3 corners | 1.8 to 2.3 | 6 |
 | logic | 1, and 1 under the fault | 0.1 | 0.2 |
-| flow | 1, on two threads | 5.9 | 6 |
-| Total | | | about 226 |
+| flow | 1, on two threads | 4.5 | 5 |
+| Total | | | about 214 |
 
 ## 9 Use
 
@@ -217,7 +217,7 @@ Two commands cover normal work. Both install the Python packages that they use (
 | Command | What it does |
 |---|---|
 | `make run` | Runs the whole circuit at tt_1v80_27C (reset, range search, one pass at index 40 and fraction 5) and plots the ramp to doc/ramp_run.png, in about 13 minutes (the run bench took 11.7 to 12.6 minutes a corner in the CI run of commit 31711c2) |
-| `make test` | What CI runs: pytest on the measurement and host code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole, in about 36 minutes on 8 cores |
+| `make test` | What CI runs: pytest on the measurement and host code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole, in about 32 minutes on 8 cores (CI run of commit a58d220) |
 
 The project needs ngspice 45 with d_cosim and libvvp, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off.
 
