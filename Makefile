@@ -6,13 +6,38 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_1v80_27C
 PYTHON  ?= python3
 BUILD   := build
+PLOTS   := $(BUILD)/plots
+RUNS    ?= $(BUILD)/signoff/ramp
 
-.PHONY: all setup rtl run test pytest signoff refshort crossings model flow logic gmid clean
+.PHONY: help setup corner rtl layout run test pytest signoff figures refshort crossings \
+        model logic flow gmid clean
 
 CROSSINGS := ss_1v62_m40C_rlow,ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_m40C_rhigh,ff_1v98_85C_rhigh,sf_1v62_m40C,fs_1v62_m40C
 BLOCK_BENCHES := comparator shift_register bias array_inl
 
-all: rtl
+# ------------------------------------------------------------------------------
+# Targets
+# ------------------------------------------------------------------------------
+help:
+	@echo "Normal use:"
+	@echo "  make run        whole circuit at CORNER (default tt_1v80_27C), plots into $(PLOTS)/"
+	@echo "  make test       what CI runs: pytest, then signoff run on every configuration"
+	@echo "Single parts:"
+	@echo "  make setup      Python packages (NumPy, pytest, matplotlib, gdstk)"
+	@echo "  make rtl        controller for the co-simulation"
+	@echo "  make layout     the array's GDS, into $(BUILD)/layout/"
+	@echo "  make pytest     the measurement and host tests alone"
+	@echo "  make signoff    signoff run on every configuration alone"
+	@echo "  make model      the model's 40 samples at CORNER, INL plot into $(PLOTS)/"
+	@echo "  make logic      controller bench and reset test, into $(BUILD)/logic/"
+	@echo "  make flow       controller through the OpenROAD flow, into $(BUILD)/flow/"
+	@echo "  make figures    the datasheet's plots in doc/, from the runs under RUNS"
+	@echo "                  (default $(RUNS), left by make test)"
+	@echo "Longer runs, recorded in doc/:"
+	@echo "  make crossings  each block's shortest bench at the seven crossings"
+	@echo "  make refshort   the search with REFP = REFN at CORNER"
+	@echo "  make gmid       the gm/ID tables under sizing/"
+	@echo "  make clean      removes $(BUILD)/"
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -31,6 +56,11 @@ setup:
 	    { $(PYTHON) -m venv --system-site-packages $(VENV) && $(VENV)/bin/python3 $(PIP); }
 	$(IMPORTED)
 
+# signoff sim empties its output folder before it reads the corner, so a
+# mistyped corner is refused here first.
+corner:
+	@$(PYTHON) benches/corners.py $(CORNER) > /dev/null
+
 # ------------------------------------------------------------------------------
 # Controller for d_cosim
 # ------------------------------------------------------------------------------
@@ -45,25 +75,31 @@ $(BUILD)/rtl/ramp_controller.vvp: rtl/ramp_controller.sv benches/ramp_controller
 # ------------------------------------------------------------------------------
 # Always remade, because layout/ is also a folder and a planted fault patches
 # the script in a copied tree.
-.PHONY: layout
-layout:
+layout: setup
 	mkdir -p $(BUILD)/layout
 	$(PYTHON) layout/ramp_array.py $(BUILD)/layout/ramp_array.gds
 
 # ------------------------------------------------------------------------------
 # Whole circuit at one corner, with the ramp plotted
 # ------------------------------------------------------------------------------
-run: setup rtl layout
+RUN_FOLDER := $(BUILD)/signoff/ramp.sim.run/spec/run/$(CORNER)
+
+run: corner setup rtl layout
+	@echo "Whole circuit at $(CORNER): about 7 minutes on a quiet machine."
 	signoff sim $(CONFIG) run --corner $(CORNER)
-	$(PYTHON) doc/plot_ramp.py $(BUILD)/signoff/ramp.sim.run/spec/run/$(CORNER)/ramp_wave.txt doc/ramp_run.png
-	$(PYTHON) doc/plot_timing.py $(BUILD)/signoff/ramp.sim.run/spec/run/$(CORNER)/ramp_wave.txt doc/ramp_timing.png
+	mkdir -p $(PLOTS)
+	$(PYTHON) doc/plot_ramp.py $(RUN_FOLDER)/ramp_wave.txt $(PLOTS)/ramp_run_$(CORNER).png $(CORNER)
+	$(PYTHON) doc/plot_timing.py $(RUN_FOLDER)/ramp_wave.txt $(PLOTS)/ramp_timing_$(CORNER).png $(CORNER)
+	@echo "The array was simulated from its extracted layout and the other blocks from"
+	@echo "their schematics. signoff calls every row schematic, because ramp.toml is of"
+	@echo "kind models. Plots: $(PLOTS)/ramp_run_$(CORNER).png, ramp_timing_$(CORNER).png"
 
 # ------------------------------------------------------------------------------
 # What CI runs
 # ------------------------------------------------------------------------------
 test: setup rtl pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is run whole and at the same time, each into
@@ -81,10 +117,20 @@ signoff: rtl layout
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
-# Longer runs, recorded in doc/design_review.rst
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# Drawn from a signoff run of ramp.toml (make test), never by make run.
+figures: setup layout
+	$(PYTHON) doc/plot_ramp.py $(RUNS)/spec/run/tt_1v80_27C/ramp_wave.txt doc/ramp_run.png tt_1v80_27C
+	$(PYTHON) doc/plot_timing.py $(RUNS)/spec/run/tt_1v80_27C/ramp_wave.txt doc/ramp_timing.png tt_1v80_27C
+	$(PYTHON) doc/plot_model.py $(RUNS)/spec/model doc/ramp_model_inl.png
+	$(PYTHON) layout/plot_array.py $(BUILD)/layout/ramp_array.gds doc/ramp_array.png
+
+# ------------------------------------------------------------------------------
+# Longer runs, recorded in doc/design_review.rst and doc/design_notes.rst
 # ------------------------------------------------------------------------------
 # Reference shorted (REFP = REFN): the search must end at code 0 with range_fault.
-refshort: rtl layout
+refshort: corner rtl layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 --at vref=0
 
 # Each block's shortest bench at the crossings of the supply, temperature and
@@ -93,9 +139,10 @@ crossings: rtl layout
 	signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossings
 
 # The model's 40 samples, with the INL plot of the worst
-model: setup rtl layout
+model: corner setup rtl layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
-	$(PYTHON) doc/plot_model.py $(BUILD)/signoff/ramp.sim.model/spec/model doc/ramp_model_inl.png
+	mkdir -p $(PLOTS)
+	$(PYTHON) doc/plot_model.py $(BUILD)/signoff/ramp.sim.model/spec/model $(PLOTS)/ramp_model_inl.png
 
 # Controller alone: its self-checking bench and reset test, and the stock
 # OpenROAD flow at the slow and fast corners.
@@ -107,7 +154,7 @@ flow:
 	mkdir -p $(BUILD)/flow
 	SIGNOFF_DIR=$(abspath $(BUILD)/flow) $(PYTHON) benches/flow.py
 
-gmid:
+gmid: setup
 	$(PYTHON) sizing/gmid.py
 
 clean:

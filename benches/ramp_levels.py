@@ -37,19 +37,29 @@ def read_waves(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise WaveError(f"no waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise WaveError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise WaveError(f"{path}:{number}: unreadable number") from None
+    with open(path, "rb") as handle:
+        raw = handle.read()
+    lines = raw.split(b"\n")
+    # A file cut inside its last number still parses, so it must end whole
+    if lines.pop():
+        raise WaveError(f"{path}:{len(lines) + 1}: line cut short")
+    header, rows = [], []
+    for number, line in enumerate(lines, start=1):
+        try:
+            fields = line.decode("ascii").split()
+        except UnicodeDecodeError:
+            raise WaveError(f"{path}:{number}: not text") from None
+        if number == 1:
+            header = fields
+            continue
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise WaveError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveError(f"{path}:{number}: unreadable number") from None
     missing = [name for name in COLUMNS if name not in header]
     if missing:
         raise WaveError(f"{path}: missing columns {' '.join(missing)}")

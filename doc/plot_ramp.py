@@ -11,14 +11,16 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import corners  # noqa: E402
 import ramp_levels as rl  # noqa: E402
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
-        print(f"usage: {argv[0]} WAVE_FILE PNG [VDD]", file=sys.stderr)
+    if len(argv) != 4:
+        print(f"usage: {argv[0]} WAVE_FILE PNG CORNER", file=sys.stderr)
         return 2
-    vdd = float(argv[3]) if len(argv) == 4 else 1.8
+    corner = argv[3]
+    vdd = corners.vdd(corner)
     waves = rl.read_waves(argv[1])
     edges, levels = rl.pass_levels(waves, vdd)
     step_min, step_max, full_scale = rl.step_figures(levels)
@@ -31,7 +33,7 @@ def main(argv):
     whole.plot(edges * 1e6, levels, ".", markersize=3)
     whole.set_xlabel("time (us)")
     whole.set_ylabel("V(OUTP) - V(OUTN) (V)")
-    whole.set_title("Range search, then one pass at index 40, fraction 5")
+    whole.set_title(f"Range search, then one pass at index 40, fraction 5 ({corner})")
     whole.grid(alpha=0.3)
 
     steps.bar(range(1, rl.LEVELS), (levels[1:] - levels[:-1]) / lsb, width=0.8)

@@ -11,6 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import corners  # noqa: E402
 import ramp_levels as rl  # noqa: E402
 
 TRACES = (("v(clk)", "CLK"), ("v(rst_n)", "rst_n"), ("v(cmp_sample)", "cmp_sample"),
@@ -20,10 +21,11 @@ WINDOWS = ((0.15e-6, 2.35e-6, "Reset and range search"), (2.0e-6, 2.6e-6, "Start
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
-        print(f"usage: {argv[0]} WAVE_FILE PNG [VDD]", file=sys.stderr)
+    if len(argv) != 4:
+        print(f"usage: {argv[0]} WAVE_FILE PNG CORNER", file=sys.stderr)
         return 2
-    vdd = float(argv[3]) if len(argv) == 4 else 1.8
+    corner = argv[3]
+    vdd = corners.vdd(corner)
     waves = rl.read_waves(argv[1])
     time = waves["time"]
     vd = waves["v(outp)"] - waves["v(outn)"]
@@ -38,7 +40,7 @@ def main(argv):
             logic.plot(time[shown] * 1e6, offset + waves[name][shown] / vdd, linewidth=0.7)
             logic.text(begin * 1e6, offset + 0.35, text + " ", ha="right", fontsize=7)
         logic.set_yticks([])
-        logic.set_title(title, fontsize=9)
+        logic.set_title(f"{title} ({corner})", fontsize=9)
         analog.plot(time[shown] * 1e6, vd[shown], linewidth=0.7)
         analog.set_xlabel("time (us)")
         analog.grid(alpha=0.3)

@@ -106,8 +106,16 @@ def read_levels(path, indices=UNITS):
     """Levels of a full test as an array [index, fraction, count] in volts."""
     levels = np.full((indices, FRACTIONS, LEVELS), np.nan)
     try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, start=1):
+        with open(path, "rb") as handle:
+            for number, raw in enumerate(handle, start=1):
+                # A record cut inside its last number still parses, so every
+                # line must be whole
+                if not raw.endswith(b"\n"):
+                    raise LevelError(f"{path}:{number}: line cut short")
+                try:
+                    line = raw.decode("ascii")
+                except UnicodeDecodeError:
+                    raise LevelError(f"{path}:{number}: not text") from None
                 fields = line.split()
                 if len(fields) != 4:
                     raise LevelError(f"{path}:{number}: {len(fields)} fields, expected 4")

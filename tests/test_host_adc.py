@@ -217,3 +217,23 @@ def test_spread_ratio_sign_and_scale(pattern, sign, polarity):
     levels[:, 0, :] = polarity * cell_ramps(currents, 64)
     sigma = np.std(currents) / np.mean(currents)
     assert ha.spread_ratio(levels, currents) == pytest.approx(sign * 0.02 / (0.25 * sigma), rel=1e-6)
+
+
+def test_level_record_cut_in_its_last_number_fails(tmp_path):
+    path = tmp_path / "levels.txt"
+    write_levels(path, 1)
+    text = path.read_text()
+    path.write_text(text[:text.rindex("e") + 3])
+    assert path.read_text().endswith("e-0")
+    with pytest.raises(ha.LevelError, match=r"levels.txt:520: line cut short"):
+        ha.read_levels(path, indices=1)
+
+
+def test_level_record_with_binary_bytes_fails(tmp_path):
+    path = tmp_path / "levels.txt"
+    write_levels(path, 1)
+    lines = path.read_bytes().splitlines(keepends=True)
+    lines[6] = b"0 0 6 \xff\xfe\x00\x93\n"
+    path.write_bytes(b"".join(lines))
+    with pytest.raises(ha.LevelError, match=r"levels.txt:7: not text"):
+        ha.read_levels(path, indices=1)

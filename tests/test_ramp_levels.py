@@ -342,3 +342,30 @@ def test_file_round_trip(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["step_min_lsb"]) == pytest.approx(1.0, abs=1e-5)
     assert float(printed["trim_cycles"]) == 37
+
+
+def test_wave_file_cut_in_its_last_number_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_waves(path, synthetic_run(ideal_levels()))
+    text = path.read_text()
+    path.write_text(text[:text.rindex("e") + 3])
+    lines = text.count("\n")
+    with pytest.raises(rl.WaveError, match=rf"wave.txt:{lines}: line cut short"):
+        rl.read_waves(str(path))
+
+
+def test_wave_file_with_binary_bytes_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_waves(path, synthetic_run(ideal_levels()))
+    lines = path.read_bytes().splitlines(keepends=True)
+    lines[9] = b"\xff\xfe\x00\x93\n"
+    path.write_bytes(b"".join(lines))
+    with pytest.raises(rl.WaveError, match=r"wave.txt:10: not text"):
+        rl.read_waves(str(path))
+
+
+def test_empty_wave_file_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_bytes(b"")
+    with pytest.raises(rl.WaveError, match="missing columns"):
+        rl.read_waves(str(path))
