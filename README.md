@@ -25,9 +25,35 @@ With unit currents from 40 mismatch samples of the extracted array, a real-numbe
 
 ramp_top wires the analog blocks. ramp_controller (rtl/) runs the range search and the passes. In the transistor benches it runs in Icarus through ngspice's d_cosim, and its outputs reach the blocks through bridges with 100 ps edges into each block's own input inverters. ramp_model (model/) is a real-number SystemVerilog model of the analog core with the same ports, which the controller drives unchanged in the model and logic benches.
 
-## 2 Results
+## 2 Setup and use
 
-The table below gives the main figures at tt_1v80_27C. Each comes from the CI run of commit 31711c2, and says whether it was simulated with the extracted array (capacitance only), with every other block from its schematic with junction areas and estimated wire loads, or with the model. The figures at the other corners are in section 8.
+The project needs ngspice 45 with d_cosim and libvvp, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3.11 or newer, and `signoff`, the sign-off command of this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+
+Two commands cover normal work. Both install the Python packages that they use (NumPy, pytest, matplotlib and gdstk) and build the controller and the array's GDS first. Where the system Python refuses installs of its own, `make setup` puts the packages in a virtual environment under build/venv, which stands first on PATH for every recipe.
+
+| Command | What it does | Time |
+|---|---|---|
+| `make run` | The whole circuit at CORNER (tt_1v80_27C unless given): reset, range search and one pass at index 40 and fraction 5, with the ramp and the host timing plotted into build/plots/ under the corner's name | About 10 minutes at tt_1v80_27C on a quiet machine (597 CPU seconds for the whole of `make run` in a fresh clone of commit 892e0c1, measured with /usr/bin/time) |
+| `make test` | What CI runs: pytest on the measurement, host and make code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole | TEST_TIME |
+
+`make run` prints a line for each row of the run bench. signoff names every row "met on the schematic", and its last line lists the five blocks that stay schematics, because signoff/ramp.toml is of kind models. The array itself is simulated from its extracted layout (capacitance only) in every deck, and every other block from its schematic with junction areas and estimated wire loads. `make run` uses `signoff sim`, so it also prints "Not a sign-off". A corner that signoff/ramp.limits.toml does not define is refused before the last run's folder is touched.
+
+`make help` lists every target. The longer runs below are outside CI, and their results are recorded in the documents named.
+
+| Command | What it does | Recorded in |
+|---|---|---|
+| `make crossings` | Each block's shortest bench (comparator, shift_register, bias, array_inl) at the seven crossings of benches/crossings.toml | doc/design_notes.rst, section 6 |
+| `make refshort` | The search with V(REFP) = V(REFN) | doc/design_review.rst, section 3 |
+| `make model` | The model's 40 samples, with the INL plot of the worst into build/plots/ | |
+| `make figures` | The datasheet's plots in doc/, redrawn from the signoff run that `make test` leaves in build/signoff/ramp (or RUNS=folder) | |
+| `make logic` | The controller's self-checking bench and reset test alone, into build/logic | |
+| `make flow` | The controller through the stock OpenROAD flow alone, into build/flow | |
+| `make layout` | The array's GDS alone, into build/layout | |
+| `make gmid` | The gm/ID tables under sizing/ | |
+
+## 3 Results
+
+The table below gives the main figures at tt_1v80_27C. Each comes from the CI run of commit 31711c2, and says whether it was simulated with the extracted array (capacitance only), with every other block from its schematic with junction areas and estimated wire loads, or with the model. The figures at the other corners are in section 9.
 
 | Figure | Limit | tt_1v80_27C | Bench | From |
 |---|---|---|---|---|
@@ -56,7 +82,7 @@ The plot below is from the run bench at tt_1v80_27C in the CI run of commit 9152
 
 ![Range search and one pass](doc/ramp_run.png)
 
-## 3 Calibration
+## 4 Calibration
 
 Calibration is the range search that starts every test, and needs no host action beyond a stable reference and IREF before start. The host proceeds as follows.
 
@@ -84,7 +110,7 @@ The trim leaves at least 6.6 % of IREF headroom at either end at every corner an
 
 The comparator is not trimmed. Its threshold error referred to full scale is within +-0.81 mV over the corners and crossings with nominal devices, and its offset sigma over 16 samples at tt_1v80_27C is 1.67 mV (comparator bench, schematic).
 
-## 4 Layout and area
+## 5 Layout and area
 
 The unit array is drawn by layout/ramp_array.py with gdstk and built by `make layout`. Sixty-four units sit on a 10.92 um by 8.24 um pitch inside a ring of 36 dummies, with the three fraction cells in a row below. The order that maps ring position to array site is chosen from the largest end-point INL over all 64 rotations of the cyclic sequence under a gradient of 1 LSB a pitch in x and in y. The order drawn gives 4.50 LSB, against 64.00 LSB for row-major and for snake order, whose gradients turn periodic along the sequence. vbn and vbc run between grounded met1 shields under a grounded met2 plate, each unit's driver, switches and common source lie under a met2 plate tied to VDD, and every on input has its own met3 track to the edge.
 
@@ -92,7 +118,7 @@ The drawn array covers 10,666 um2. It passes DRC in the kit's KLayout deck and M
 
 ![Drawn array](doc/ramp_array.png)
 
-## 5 Host interface
+## 6 Host interface
 
 The controller's host ports are listed below.
 
@@ -133,11 +159,11 @@ The diagram below shows the search and the start of the pass from the run bench 
 
 ![Search and one pass](doc/ramp_timing.png)
 
-## 6 Output noise
+## 7 Output noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate from .noise of one held level (array at count 32, trim code 16, 1 pF loads), integrated from 100 Hz to 10 GHz (noise bench). It is 193 uV rms differential at tt_1v80_27C, 192 uV at ss_1v62_m40C and 195 uV at ff_1v98_85C (CI run, extracted array), against an ADC LSB of 3.91 mV. The density at 1 MHz is 39.6 nV/sqrt(Hz) at tt_1v80_27C.
 
-## 7 Code-density test on the model
+## 8 Code-density test on the model
 
 The model bench proves the IP's main figure. For each of 40 mismatch samples at tt_1v80_27C it characterises the extracted array, bias and loads by operating points (benches/ramp_cells.py): every unit and fraction cell's current with both outputs held at VDD - 0.27 V, the trim law from code 0 and each trim bit alone, the cells' output conductance, and both loads. model/ramp_model.sv takes these as its parameters, and the controller runs a full test on it in Icarus (benches/model_test.sv). The host is model/host_adc.py: 100 resistor-string flash ADCs of 8 bits, each with 2 % resistor and 0.2 LSB comparator-offset sigma from a fixed seed, whose end-point code-density histograms of the 33,280 levels give the INL of every code, compared with each ADC's own INL from its thresholds.
 
@@ -156,7 +182,7 @@ A single index point leaves each code with about two levels and keeps the cells'
 
 ![INL estimate error](doc/ramp_model_inl.png)
 
-## 8 Verification status
+## 9 Verification status
 
 CI runs two configurations, whole. signoff/ramp.toml holds every row of the specification and the project's own rows at tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low), with 8 mismatch samples for the trim and trim-headroom rows, 16 for the comparator offset and 40 for the model. It simulates the extracted array (capacitance only) in every deck and command, and every other block from its schematic. signoff's own table calls these rows schematic, because the configuration is of kind models. signoff/array.toml holds the drawn array alone to DRC, LVS and its end-point INL at the same corners. signoff/pending lists no row of the specification and no part. It holds the project's two unmet aims, the run bench's CPU time and CI's wall time, with their figures, and CI prints it.
 
@@ -209,28 +235,6 @@ The CI run of commit a58d220 took 1,939 s of wall time on 8 cores (32.3 minutes)
 | logic | 1, and 1 under the fault | 0.1 | 0.2 |
 | flow | 1, on two threads | 4.5 | 5 |
 | Total | | | about 214 |
-
-## 9 Use
-
-Two commands cover normal work. Both install the Python packages that they use (NumPy, pytest, matplotlib and gdstk) and build the controller and the array's GDS first. Where the system Python refuses installs of its own, `make setup` puts the packages in a virtual environment under build/venv, which stands first on PATH for every recipe.
-
-| Command | What it does |
-|---|---|
-| `make run` | Runs the whole circuit at tt_1v80_27C (reset, range search, one pass at index 40 and fraction 5) and plots the ramp to doc/ramp_run.png, in about 13 minutes (the run bench took 11.7 to 12.6 minutes a corner in the CI run of commit 31711c2) |
-| `make test` | What CI runs: pytest on the measurement and host code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole, in about 32 minutes on 8 cores (CI run of commit a58d220) |
-
-The project needs ngspice 45 with d_cosim and libvvp, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off.
-
-Longer runs and single parts are make targets outside CI, with their results recorded in the documents named.
-
-| Command | What it does | Recorded in |
-|---|---|---|
-| `make crossings` | Each block's shortest bench (comparator, shift_register, bias, array_inl) at the seven crossings of benches/crossings.toml | doc/design_notes.rst, section 6 |
-| `make refshort` | The search with V(REFP) = V(REFN) | doc/design_review.rst, section 3 |
-| `make logic` | The controller's self-checking bench and reset test alone, into build/logic | |
-| `make flow` | The controller through the stock OpenROAD flow alone, into build/flow | |
-| `make layout` | The array's GDS alone, into build/layout | |
-| `make gmid` | The gm/ID tables under sizing/ | |
 
 ## 10 Files
 
