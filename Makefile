@@ -4,10 +4,11 @@
 CONFIG  := signoff/ramp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_1v80_27C
+JOBS    ?= 2
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all setup rtl run test pytest signoff refshort crossings model flow logic gmid clean
+.PHONY: all setup rtl run test pytest signoff refshort crossings trim-ss model flow logic gmid clean
 
 CROSSINGS := ss_1v62_m40C_rlow,ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_m40C_rhigh,ff_1v98_85C_rhigh,sf_1v62_m40C,fs_1v62_m40C
 BLOCK_BENCHES := comparator shift_register bias array_inl
@@ -91,6 +92,12 @@ refshort: rtl layout
 # process ranges, recorded in doc/design_notes.rst.
 crossings: rtl layout
 	signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossings
+
+# The trim bench's 8 mismatch samples at ss_1v62_m40C, where the landing has
+# the least room, and its nominal run with REFN = 0 V. JOBS whole-circuit runs
+# go at a time.
+trim-ss: rtl layout
+	signoff sim $(CONFIG) trim --corner ss_1v62_m40C --samples 8 -j $(JOBS) --out $(BUILD)/trim-ss
 
 # The model's 40 samples, with the INL plot of the worst
 model: setup rtl layout

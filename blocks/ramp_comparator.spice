@@ -90,12 +90,16 @@ cw_top_p        top_p     vss  5f    ; estimated wire load until the block is dr
 cw_top_n        top_n     vss  5f    ; estimated wire load until the block is drawn
 
 * Top plate reset and equalize
+* The ring reset swings OUTP and OUTN by about half the full scale in opposite
+* directions 75 ns before the release, and Cs passes the swing to the plates.
+* The equalize switch is wide so that their difference settles well within
+* that time. Its channel charge splits evenly between the two plates.
 xmn_reset_p     top_p     hold      level  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum lvt, low charge injection
 xmp_reset_p     top_p     hold_b    level  vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum lvt, low charge injection
 xmn_reset_n     top_n     hold      level  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum lvt, low charge injection
 xmp_reset_n     top_n     hold_b    level  vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum lvt, low charge injection
-xmn_equalize    top_p     hold      top_n  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum lvt, low charge injection
-xmp_equalize    top_p     hold_b    top_n  vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum lvt, low charge injection
+xmn_equalize    top_p     hold      top_n  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.35 ad=1.16  as=1.16  pd=8.58 ps=8.58  ; wide, settles the reset swing
+xmp_equalize    top_p     hold_b    top_n  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35 ad=1.16  as=1.16  pd=8.58 ps=8.58  ; wide, settles the reset swing
 
 * Cr bottom plates
 xmn_bottom_pp   bottom_p  direct    refp  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58   ; wide lvt for low on-resistance

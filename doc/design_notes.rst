@@ -226,6 +226,152 @@ doubling the signal switches halved it. Low-threshold signal switches of
 corner and crossing. The offset sigma at tt fell from 3.2 mV to 1.7 mV over
 16 samples.
 
+3.6 Threshold error in the search sequence
+------------------------------------------
+
+In the run bench at ss_1v62_m40C the search delivered code 9 at +6.00 %
+(CI run of commit 31711c2, extracted array), while the bias bench puts the
+threshold near code 7.5, so code 8 was due. The decision after code 16 tried code 8, whose full
+scale the outputs showed as 1.0378 V, and the comparator judged it below the
+1.031 V threshold. The comparator bench took every decision from rest, with
+the outputs already at the all-off level. In the search the ring reset swings
+each output by about half the full scale from the previous decision's all-on
+level, 75 ns before the top plates are released.
+
+The comparator bench now runs each decision after one before it, with the
+controller's timing and the host's loads. Full scale is taken from the
+settled levels, which are the levels that the host reads. With the block as
+it was, the threshold error at ss_1v62_m40C was +9.5 mV after a preceding
+all-on level of 0.88 V and +15.2 mV after 1.23 V with REFN = 0 V (+10.8 mV
+and +16.1 mV with REFN = 0.3 V), against -0.8 mV from rest (comparator
+bench, schematic). Read against the all-off level at the release, as the
+bench read full scale before, the same sequence gave +6.7 mV to +11.0 mV.
+
+Cs passes the swing to the top plates, which were held only by minimum lvt
+reset and equalize switches of 0.42/0.35 um. Their difference settled with a
+time constant of about 16 ns at ss, so at the release the plates still
+differed by 7.9 mV after a preceding level of 1.23 V. The charging current of
+Cs flows through the same switches, so the outputs were also still 3.8 mV
+short of their settled all-off level. Both made the comparator see a smaller
+full scale than the host reads later, and the threshold rose with the
+preceding level (one decision of the bench's sequence in a scratch deck
+that saves the plates, ss_1v62_m40C, schematic).
+
+The equalize switch is now 4/0.35 um, NMOS and PMOS lvt. At ss_1v62_m40C the
+plates then differ by 0.1 mV at the release and the outputs are within
+1.0 mV of their settled level after a preceding level of 1.23 V (same
+scratch deck).
+The threshold error in the sequence is given below for the three corners
+(comparator bench, schematic), as the worst over the decision from rest and
+the two preceding levels that the bench runs. The bench resolves the
+threshold to 0.31 mV, so each figure is within 0.16 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - REFN = 0 V (mV)
+     - REFN = 0.3 V (mV)
+     - From rest, REFN = 0 V (mV)
+     - Highest level (V)
+   * - tt_1v80_27C
+     - -0.47
+     - -0.15
+     - -0.47
+     - 1.196
+   * - ss_1v62_m40C
+     - -0.78
+     - -0.78
+     - -0.78
+     - 1.233
+   * - ff_1v98_85C
+     - -0.16
+     - -0.16
+     - -0.16
+     - 1.196
+
+Over 16 mismatch samples at tt_1v80_27C the worst error of each sample has a
+sigma of 1.95 mV, from -2.65 mV to +3.60 mV, where each sample's errors after
+the two preceding levels lie within 0.32 mV of its error from rest
+(comparator bench, schematic). The former bench gave 1.67 mV from rest with
+the former block.
+
+A decision near the threshold follows a trial at most 8 codes away, whose
+full scale lies between 0.85 and 1.16 times the threshold, or follows code 16
+or rest. The bench runs the decision from rest, after 0.85 times the
+threshold, and after the larger of 1.16 times the threshold and the corner's
+code-16 level raised by 3 %. That level is estimated from the nominal unit
+current at code 16 and the loads that the bench measures, which gives
+1.197 V at ss_1v62_m40C (1.194 V in the run bench, extracted array) and
+1.283 V at ff, 1.98 V, 85 C, high passives (1.301 V in the bias bench). With
+eight levels (rest, 0.5, 0.85, 0.93, 1.0, 1.08 and 1.16 times the threshold,
+and the highest level) the error never fell as the level rose. It went from
+-0.78 mV from rest to +0.47 mV at ss_1v62_m40C and to +0.76 mV at the ff
+crossing (comparator bench with eight levels, schematic). Before
+the fix it rose in proportion to the level, +9.5 mV, +12.0 mV and +15.2 mV
+after 0.88 V, 1.03 V and 1.23 V at ss_1v62_m40C. The two ends and rest
+therefore hold the worst case.
+
+The bench takes 55 transients of 680 ns in place of 23 of 430 ns, and a 2 ns
+step ceiling, which moved every threshold by under 0.003 mV against 0.2 ns.
+It took 41 s, 46 s and 57 s of user time at tt_1v80_27C, ss_1v62_m40C and
+ff_1v98_85C, and 42 s a crossing, on a machine loaded to 3 to 7 on 8 cores,
+where the former bench took 28 s at ss_1v62_m40C (20.7 s on a quieter
+machine).
+
+3.7 Landings at ss_1v62_m40C
+----------------------------
+
+With the wider equalize switch the run bench at ss_1v62_m40C delivers code 8
+at +4.09 % (+4.17 % from the delivered code's shown levels) in 37 cycles, the
+next whole code above the bias bench's threshold near code 7.5 (run bench,
+``signoff sim``, extracted array). The trim bench with REFN = 0 V delivers
+code 8 at +4.17 % there. The landing has the least room at this corner, so
+``make trim-ss`` runs the trim bench's eight mismatch samples there. They land
+as below, between +3.39 % and +4.86 % (trim bench, ``signoff sim``, extracted
+array), and each delivered code is the one tried in the confirming
+decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Full scale at code 16 (%)
+     - Code delivered
+     - Full scale delivered (%)
+   * - 1
+     - +22.16
+     - 7
+     - +4.86
+   * - 2
+     - +17.59
+     - 9
+     - +4.50
+   * - 3
+     - +17.70
+     - 9
+     - +4.50
+   * - 4
+     - +22.43
+     - 6
+     - +3.39
+   * - 5
+     - +22.60
+     - 6
+     - +3.78
+   * - 6
+     - +16.00
+     - 9
+     - +4.46
+   * - 7
+     - +23.95
+     - 6
+     - +3.58
+   * - 8
+     - +24.97
+     - 6
+     - +4.56
+
 4 Whole circuit
 ===============
 
@@ -515,8 +661,14 @@ schematic, except that array_inl simulates the extracted array. The runs were
 made with ``signoff sim`` while the blocks were finished. Every block met its
 rows at every crossing.
 
-The comparator's threshold error referred to full scale, with REFN = 0 V and
-0.3 V, and its sign at the threshold +-20 mV, are given below.
+The comparator's threshold error referred to full scale in the search
+sequence (3.6) is given below with REFN = 0 V and 0.3 V, as the worst over
+the decision from rest and the two preceding levels, the higher of which is
+listed. Its sign was right at the threshold +-20 mV after every preceding
+level at every crossing. These runs were made after the equalize switch was
+widened (3.6), and each figure is within 0.16 mV. The largest error after a
+preceding level was +0.76 mV, at ff, 1.98 V, 85 C with high passives and
+REFN = 0 V.
 
 .. list-table::
    :header-rows: 1
@@ -524,35 +676,35 @@ The comparator's threshold error referred to full scale, with REFN = 0 V and
    * - Crossing
      - REFN = 0 V (mV)
      - REFN = 0.3 V (mV)
-     - Sign
+     - Highest level (V)
    * - ss, 1.62 V, -40 C, passives low
-     - -0.07
-     - 0.07
-     - right
+     - -0.15
+     - 0.16
+     - 1.196
    * - ss, 1.62 V, 85 C, passives low
-     - 0.08
-     - 0.08
-     - right
+     - 0.16
+     - 0.16
+     - 1.196
    * - ff, 1.62 V, 85 C
-     - 0.08
-     - 0.08
-     - right
+     - -0.16
+     - 0.16
+     - 1.196
    * - ff, 1.98 V, -40 C, passives high
-     - -0.54
-     - -0.54
-     - right
+     - -0.79
+     - -0.78
+     - 1.252
    * - ff, 1.98 V, 85 C, passives high
-     - -0.54
-     - -0.55
-     - right
+     - -0.78
+     - -0.79
+     - 1.329
    * - sf, 1.62 V, -40 C
-     - -0.69
-     - -0.38
-     - right
+     - -0.47
+     - -0.16
+     - 1.196
    * - fs, 1.62 V, -40 C
-     - -0.23
-     - -0.07
-     - right
+     - -0.47
+     - 0.16
+     - 1.196
 
 The ring and clock (shift_register bench) made no fill, preset or reset error
 at any crossing. Their timing is given below.

@@ -82,7 +82,7 @@ The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % a
 
 The trim leaves at least 6.6 % of IREF headroom at either end at every corner and crossing (bias bench with the extracted array, in the CI run and in the runs of `make crossings`). Over 8 mismatch samples at tt_1v80_27C the search lands between +2.98 % and +5.07 % (trim bench, CI run, extracted array), and the trim headroom is at least 21.4 % at the top and 23.7 % at the bottom (bias bench, CI run, extracted array).
 
-The comparator is not trimmed. Its threshold error referred to full scale is within +-0.81 mV over the corners and crossings with nominal devices, and its offset sigma over 16 samples at tt_1v80_27C is 1.67 mV (comparator bench, schematic).
+The comparator is not trimmed. Its threshold error referred to full scale, taken in the search's own sequence after every preceding all-on level the search can present, is within +-0.79 mV over the corners and crossings with nominal devices, and its offset sigma over 16 samples at tt_1v80_27C is 1.95 mV (comparator bench, `signoff sim`, schematic, design notes 3.6). Over 8 mismatch samples at ss_1v62_m40C the search lands between +3.39 % and +4.86 % (`make trim-ss`, trim bench, extracted array).
 
 ## 4 Layout and area
 
@@ -227,6 +227,7 @@ Longer runs and single parts are make targets outside CI, with their results rec
 |---|---|---|
 | `make crossings` | Each block's shortest bench (comparator, shift_register, bias, array_inl) at the seven crossings of benches/crossings.toml | doc/design_notes.rst, section 6 |
 | `make refshort` | The search with V(REFP) = V(REFN) | doc/design_review.rst, section 3 |
+| `make trim-ss` | The trim bench's 8 mismatch samples at ss_1v62_m40C and its run there with REFN = 0 V, JOBS (2) at a time | doc/design_notes.rst, section 3 |
 | `make logic` | The controller's self-checking bench and reset test alone, into build/logic | |
 | `make flow` | The controller through the stock OpenROAD flow alone, into build/flow | |
 | `make layout` | The array's GDS alone, into build/layout | |
