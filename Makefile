@@ -7,10 +7,11 @@ CORNER  ?= tt_1v80_27C
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all setup rtl run test pytest signoff refshort crossings model flow logic gmid clean
+.PHONY: all setup rtl run test pytest signoff refshort crossings ring-clock model flow logic gmid clean
 
 CROSSINGS := ss_1v62_m40C_rlow,ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_m40C_rhigh,ff_1v98_85C_rhigh,sf_1v62_m40C,fs_1v62_m40C
 BLOCK_BENCHES := comparator shift_register bias array_inl
+HOT_CROSSINGS := ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_85C_rhigh
 
 all: rtl
 
@@ -91,6 +92,12 @@ refshort: rtl layout
 # process ranges, recorded in doc/design_notes.rst.
 crossings: rtl layout
 	signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossings
+
+# The ring and clock with CLK stopped low and high, and a fill at the slowest
+# clock, at the three corners and the hot crossings, recorded in
+# doc/design_notes.rst.
+ring-clock:
+	signoff sim -j 2 benches/crossings.toml ring_clock --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C,$(HOT_CROSSINGS) --out $(BUILD)/ring_clock
 
 # The model's 40 samples, with the INL plot of the worst
 model: setup rtl layout

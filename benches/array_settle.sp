@@ -55,12 +55,15 @@ cloadn outn  0     1p
 * ------------------------------------------------------------------------------
 * Range comparator, pass state
 * ------------------------------------------------------------------------------
-* Held with enable, sample and strobe low, so only its switches load the outputs.
+* Held with sample and strobe low. enable is high only in the search's last
+* decision ahead of the shown code (see the code sequence), and otherwise only
+* the comparator's open switches load the outputs.
 vrefp  refp  0     pwl(0 0 100n 1.3)
 vrefn  refn  0     pwl(0 0 100n 0.3)
 rsample sample 0   1k
 rstrobe strobe 0   1k
-renable enable 0   1k
+venable enables 0  pwl(0 0 {again+75n} 0 {again+75n+edge} {vdd} {again+225n} {vdd} {again+225n+edge} 0)
+renable enables enable 1k
 xcmp   outp  outn  refp  refn  sample strobe enable cmp_out vdda 0 ramp_comparator
 
 * ------------------------------------------------------------------------------
@@ -68,74 +71,84 @@ xcmp   outp  outn  refp  refn  sample strobe enable cmp_out vdda 0 ramp_comparat
 * ------------------------------------------------------------------------------
 * All on from the supply ramp, the full-scale step to all off at start with two
 * periods to settle, then one step a period. Every read time is a point of the
-* sequence, so the simulator lands on it.
-.param start=500n period=50n edge=100p settle=20n
-vcode  code  0     pwl(0 64 {start} 64 {start+edge} 0 {start+period+settle} 0
-+ {start+2*period} 0 {start+2*period+edge} 1 {start+2*period+settle} 1
-+ {start+3*period} 1 {start+3*period+edge} 2 {start+3*period+settle} 2
-+ {start+4*period} 2 {start+4*period+edge} 3 {start+4*period+settle} 3
-+ {start+5*period} 3 {start+5*period+edge} 4 {start+5*period+settle} 4
-+ {start+6*period} 4 {start+6*period+edge} 5 {start+6*period+settle} 5
-+ {start+7*period} 5 {start+7*period+edge} 6 {start+7*period+settle} 6
-+ {start+8*period} 6 {start+8*period+edge} 7 {start+8*period+settle} 7
-+ {start+9*period} 7 {start+9*period+edge} 8 {start+9*period+settle} 8
-+ {start+10*period} 8 {start+10*period+edge} 9 {start+10*period+settle} 9
-+ {start+11*period} 9 {start+11*period+edge} 10 {start+11*period+settle} 10
-+ {start+12*period} 10 {start+12*period+edge} 11 {start+12*period+settle} 11
-+ {start+13*period} 11 {start+13*period+edge} 12 {start+13*period+settle} 12
-+ {start+14*period} 12 {start+14*period+edge} 13 {start+14*period+settle} 13
-+ {start+15*period} 13 {start+15*period+edge} 14 {start+15*period+settle} 14
-+ {start+16*period} 14 {start+16*period+edge} 15 {start+16*period+settle} 15
-+ {start+17*period} 15 {start+17*period+edge} 16 {start+17*period+settle} 16
-+ {start+18*period} 16 {start+18*period+edge} 17 {start+18*period+settle} 17
-+ {start+19*period} 17 {start+19*period+edge} 18 {start+19*period+settle} 18
-+ {start+20*period} 18 {start+20*period+edge} 19 {start+20*period+settle} 19
-+ {start+21*period} 19 {start+21*period+edge} 20 {start+21*period+settle} 20
-+ {start+22*period} 20 {start+22*period+edge} 21 {start+22*period+settle} 21
-+ {start+23*period} 21 {start+23*period+edge} 22 {start+23*period+settle} 22
-+ {start+24*period} 22 {start+24*period+edge} 23 {start+24*period+settle} 23
-+ {start+25*period} 23 {start+25*period+edge} 24 {start+25*period+settle} 24
-+ {start+26*period} 24 {start+26*period+edge} 25 {start+26*period+settle} 25
-+ {start+27*period} 25 {start+27*period+edge} 26 {start+27*period+settle} 26
-+ {start+28*period} 26 {start+28*period+edge} 27 {start+28*period+settle} 27
-+ {start+29*period} 27 {start+29*period+edge} 28 {start+29*period+settle} 28
-+ {start+30*period} 28 {start+30*period+edge} 29 {start+30*period+settle} 29
-+ {start+31*period} 29 {start+31*period+edge} 30 {start+31*period+settle} 30
-+ {start+32*period} 30 {start+32*period+edge} 31 {start+32*period+settle} 31
-+ {start+33*period} 31 {start+33*period+edge} 32 {start+33*period+settle} 32
-+ {start+34*period} 32 {start+34*period+edge} 33 {start+34*period+settle} 33
-+ {start+35*period} 33 {start+35*period+edge} 34 {start+35*period+settle} 34
-+ {start+36*period} 34 {start+36*period+edge} 35 {start+36*period+settle} 35
-+ {start+37*period} 35 {start+37*period+edge} 36 {start+37*period+settle} 36
-+ {start+38*period} 36 {start+38*period+edge} 37 {start+38*period+settle} 37
-+ {start+39*period} 37 {start+39*period+edge} 38 {start+39*period+settle} 38
-+ {start+40*period} 38 {start+40*period+edge} 39 {start+40*period+settle} 39
-+ {start+41*period} 39 {start+41*period+edge} 40 {start+41*period+settle} 40
-+ {start+42*period} 40 {start+42*period+edge} 41 {start+42*period+settle} 41
-+ {start+43*period} 41 {start+43*period+edge} 42 {start+43*period+settle} 42
-+ {start+44*period} 42 {start+44*period+edge} 43 {start+44*period+settle} 43
-+ {start+45*period} 43 {start+45*period+edge} 44 {start+45*period+settle} 44
-+ {start+46*period} 44 {start+46*period+edge} 45 {start+46*period+settle} 45
-+ {start+47*period} 45 {start+47*period+edge} 46 {start+47*period+settle} 46
-+ {start+48*period} 46 {start+48*period+edge} 47 {start+48*period+settle} 47
-+ {start+49*period} 47 {start+49*period+edge} 48 {start+49*period+settle} 48
-+ {start+50*period} 48 {start+50*period+edge} 49 {start+50*period+settle} 49
-+ {start+51*period} 49 {start+51*period+edge} 50 {start+51*period+settle} 50
-+ {start+52*period} 50 {start+52*period+edge} 51 {start+52*period+settle} 51
-+ {start+53*period} 51 {start+53*period+edge} 52 {start+53*period+settle} 52
-+ {start+54*period} 52 {start+54*period+edge} 53 {start+54*period+settle} 53
-+ {start+55*period} 53 {start+55*period+edge} 54 {start+55*period+settle} 54
-+ {start+56*period} 54 {start+56*period+edge} 55 {start+56*period+settle} 55
-+ {start+57*period} 55 {start+57*period+edge} 56 {start+57*period+settle} 56
-+ {start+58*period} 56 {start+58*period+edge} 57 {start+58*period+settle} 57
-+ {start+59*period} 57 {start+59*period+edge} 58 {start+59*period+settle} 58
-+ {start+60*period} 58 {start+60*period+edge} 59 {start+60*period+settle} 59
-+ {start+61*period} 59 {start+61*period+edge} 60 {start+61*period+settle} 60
-+ {start+62*period} 60 {start+62*period+edge} 61 {start+62*period+settle} 61
-+ {start+63*period} 61 {start+63*period+edge} 62 {start+63*period+settle} 62
-+ {start+64*period} 62 {start+64*period+edge} 63 {start+64*period+settle} 63
-+ {start+65*period} 63 {start+65*period+edge} 64 {start+65*period+settle} 64
-+ {start+66*period} 64)
+* sequence, so the simulator lands on it. The settled ramp holds all off for
+* rest before its first step, so that its level 0 is the settled level.
+*
+* The fast ramp then goes on as the whole circuit does after level 64. The
+* next pass's reset turns every unit off at again, one period after the last
+* step, and its level 0 is read 70 ns later. The search's last decision
+* follows, all off with enable high and then all on, and the shown code, all
+* off and all on for two periods each with enable low, and a pass's reset
+* once more at again + 450 ns. The settled ramp ends before again.
+.param start=500n period=50n edge=100p settle=20n rest=0 again=3800n
+vcode  code  0     pwl(0 64 {start} 64 {start+edge} 0 {start+rest+period+settle} 0
++ {start+rest+2*period} 0 {start+rest+2*period+edge} 1 {start+rest+2*period+settle} 1
++ {start+rest+3*period} 1 {start+rest+3*period+edge} 2 {start+rest+3*period+settle} 2
++ {start+rest+4*period} 2 {start+rest+4*period+edge} 3 {start+rest+4*period+settle} 3
++ {start+rest+5*period} 3 {start+rest+5*period+edge} 4 {start+rest+5*period+settle} 4
++ {start+rest+6*period} 4 {start+rest+6*period+edge} 5 {start+rest+6*period+settle} 5
++ {start+rest+7*period} 5 {start+rest+7*period+edge} 6 {start+rest+7*period+settle} 6
++ {start+rest+8*period} 6 {start+rest+8*period+edge} 7 {start+rest+8*period+settle} 7
++ {start+rest+9*period} 7 {start+rest+9*period+edge} 8 {start+rest+9*period+settle} 8
++ {start+rest+10*period} 8 {start+rest+10*period+edge} 9 {start+rest+10*period+settle} 9
++ {start+rest+11*period} 9 {start+rest+11*period+edge} 10 {start+rest+11*period+settle} 10
++ {start+rest+12*period} 10 {start+rest+12*period+edge} 11 {start+rest+12*period+settle} 11
++ {start+rest+13*period} 11 {start+rest+13*period+edge} 12 {start+rest+13*period+settle} 12
++ {start+rest+14*period} 12 {start+rest+14*period+edge} 13 {start+rest+14*period+settle} 13
++ {start+rest+15*period} 13 {start+rest+15*period+edge} 14 {start+rest+15*period+settle} 14
++ {start+rest+16*period} 14 {start+rest+16*period+edge} 15 {start+rest+16*period+settle} 15
++ {start+rest+17*period} 15 {start+rest+17*period+edge} 16 {start+rest+17*period+settle} 16
++ {start+rest+18*period} 16 {start+rest+18*period+edge} 17 {start+rest+18*period+settle} 17
++ {start+rest+19*period} 17 {start+rest+19*period+edge} 18 {start+rest+19*period+settle} 18
++ {start+rest+20*period} 18 {start+rest+20*period+edge} 19 {start+rest+20*period+settle} 19
++ {start+rest+21*period} 19 {start+rest+21*period+edge} 20 {start+rest+21*period+settle} 20
++ {start+rest+22*period} 20 {start+rest+22*period+edge} 21 {start+rest+22*period+settle} 21
++ {start+rest+23*period} 21 {start+rest+23*period+edge} 22 {start+rest+23*period+settle} 22
++ {start+rest+24*period} 22 {start+rest+24*period+edge} 23 {start+rest+24*period+settle} 23
++ {start+rest+25*period} 23 {start+rest+25*period+edge} 24 {start+rest+25*period+settle} 24
++ {start+rest+26*period} 24 {start+rest+26*period+edge} 25 {start+rest+26*period+settle} 25
++ {start+rest+27*period} 25 {start+rest+27*period+edge} 26 {start+rest+27*period+settle} 26
++ {start+rest+28*period} 26 {start+rest+28*period+edge} 27 {start+rest+28*period+settle} 27
++ {start+rest+29*period} 27 {start+rest+29*period+edge} 28 {start+rest+29*period+settle} 28
++ {start+rest+30*period} 28 {start+rest+30*period+edge} 29 {start+rest+30*period+settle} 29
++ {start+rest+31*period} 29 {start+rest+31*period+edge} 30 {start+rest+31*period+settle} 30
++ {start+rest+32*period} 30 {start+rest+32*period+edge} 31 {start+rest+32*period+settle} 31
++ {start+rest+33*period} 31 {start+rest+33*period+edge} 32 {start+rest+33*period+settle} 32
++ {start+rest+34*period} 32 {start+rest+34*period+edge} 33 {start+rest+34*period+settle} 33
++ {start+rest+35*period} 33 {start+rest+35*period+edge} 34 {start+rest+35*period+settle} 34
++ {start+rest+36*period} 34 {start+rest+36*period+edge} 35 {start+rest+36*period+settle} 35
++ {start+rest+37*period} 35 {start+rest+37*period+edge} 36 {start+rest+37*period+settle} 36
++ {start+rest+38*period} 36 {start+rest+38*period+edge} 37 {start+rest+38*period+settle} 37
++ {start+rest+39*period} 37 {start+rest+39*period+edge} 38 {start+rest+39*period+settle} 38
++ {start+rest+40*period} 38 {start+rest+40*period+edge} 39 {start+rest+40*period+settle} 39
++ {start+rest+41*period} 39 {start+rest+41*period+edge} 40 {start+rest+41*period+settle} 40
++ {start+rest+42*period} 40 {start+rest+42*period+edge} 41 {start+rest+42*period+settle} 41
++ {start+rest+43*period} 41 {start+rest+43*period+edge} 42 {start+rest+43*period+settle} 42
++ {start+rest+44*period} 42 {start+rest+44*period+edge} 43 {start+rest+44*period+settle} 43
++ {start+rest+45*period} 43 {start+rest+45*period+edge} 44 {start+rest+45*period+settle} 44
++ {start+rest+46*period} 44 {start+rest+46*period+edge} 45 {start+rest+46*period+settle} 45
++ {start+rest+47*period} 45 {start+rest+47*period+edge} 46 {start+rest+47*period+settle} 46
++ {start+rest+48*period} 46 {start+rest+48*period+edge} 47 {start+rest+48*period+settle} 47
++ {start+rest+49*period} 47 {start+rest+49*period+edge} 48 {start+rest+49*period+settle} 48
++ {start+rest+50*period} 48 {start+rest+50*period+edge} 49 {start+rest+50*period+settle} 49
++ {start+rest+51*period} 49 {start+rest+51*period+edge} 50 {start+rest+51*period+settle} 50
++ {start+rest+52*period} 50 {start+rest+52*period+edge} 51 {start+rest+52*period+settle} 51
++ {start+rest+53*period} 51 {start+rest+53*period+edge} 52 {start+rest+53*period+settle} 52
++ {start+rest+54*period} 52 {start+rest+54*period+edge} 53 {start+rest+54*period+settle} 53
++ {start+rest+55*period} 53 {start+rest+55*period+edge} 54 {start+rest+55*period+settle} 54
++ {start+rest+56*period} 54 {start+rest+56*period+edge} 55 {start+rest+56*period+settle} 55
++ {start+rest+57*period} 55 {start+rest+57*period+edge} 56 {start+rest+57*period+settle} 56
++ {start+rest+58*period} 56 {start+rest+58*period+edge} 57 {start+rest+58*period+settle} 57
++ {start+rest+59*period} 57 {start+rest+59*period+edge} 58 {start+rest+59*period+settle} 58
++ {start+rest+60*period} 58 {start+rest+60*period+edge} 59 {start+rest+60*period+settle} 59
++ {start+rest+61*period} 59 {start+rest+61*period+edge} 60 {start+rest+61*period+settle} 60
++ {start+rest+62*period} 60 {start+rest+62*period+edge} 61 {start+rest+62*period+settle} 61
++ {start+rest+63*period} 61 {start+rest+63*period+edge} 62 {start+rest+63*period+settle} 62
++ {start+rest+64*period} 62 {start+rest+64*period+edge} 63 {start+rest+64*period+settle} 63
++ {start+rest+65*period} 63 {start+rest+65*period+edge} 64 {start+rest+65*period+settle} 64
++ {again} 64 {again+edge} 0 {again+100n} 0 {again+100n+edge} 64
++ {again+250n} 64 {again+250n+edge} 0 {again+350n} 0 {again+350n+edge} 64
++ {again+450n} 64 {again+450n+edge} 0)
 
 * ------------------------------------------------------------------------------
 * Cell drivers
@@ -429,6 +442,9 @@ set noaskquit
 set settle_max = 0
 set hold_max = 0
 set step_max = 0
+set later_max = 0
+set pass_zero_max = 0
+set show_zero_max = 0
 set dip_max = 0
 set wrong_max = 0
 
@@ -441,9 +457,11 @@ foreach code 0 31
 * Keep the 1 ns step limit. Against a run with 0.5 ns, a 2 ns limit read the
 * worst error 0.0045 LSB low and 5 ns lost its sign (tt_1v80_27C, schematic).
   alterparam period = 50n
+  alterparam rest = 0
+  alterparam again = 3800n
   alterparam grid_delay = 0
   reset
-  tran 0.1n 3820n 0 1n
+  tran 0.1n 4330n 0 1n
   set fastplot = $curplot
   let vd = v(outp) - v(outn)
   meas tran supply_v find v(vddb) at=499n
@@ -458,6 +476,8 @@ foreach code 0 31
     let level_v = 1000
     let k = k + 1
   end
+  meas tran pass_zero_v find vd at=3870n
+  meas tran show_zero_v find vd at=4320n
 
 * ------------------------------------------------------------------------------
 * Switching unit
@@ -482,17 +502,21 @@ foreach code 0 31
 * The ramp runs again with an 80 ns period and each level is read just before
 * the next edge, because operating points under the hsa compatibility mode fall
 * back to gmin stepping. A 160 ns period moved settle_error_lsb by 4e-4 LSB at
-* tt_1v80_27C (schematic).
+* tt_1v80_27C (schematic). Level 0 rests 2 us longer, because the open
+* comparator switches leave a tail of about 0.01 LSB 160 ns after the
+* full-scale step at ff_1v98_85C, and 0.0007 LSB after 1 us.
   alterparam period = 80n
+  alterparam rest = 2000n
+  alterparam again = 8000n
   alterparam grid_delay = 1
   reset
-  tran 1n 5800n 0 20n
+  tran 1n 7800n 0 20n
   let vd = v(outp) - v(outn)
   meas tran hold_v find vd at=500n
   let settled = vector(65)
   let k = 0
   while k < 65
-    let when = 660e-9 + 80e-9 * k
+    let when = 2660e-9 + 80e-9 * k
     meas tran level_v find vd at=$&when
     let settled[k] = level_v
     let level_v = 1000
@@ -507,6 +531,9 @@ foreach code 0 31
   let error = abs({$fastplot}.ramp - settled) / lsb
   let settle_error = maximum(error)
   let step_error = error[0]
+  let later_error = maximum(error[1,64])
+  let pass_zero = abs({$fastplot}.pass_zero_v - settled[0]) / lsb
+  let show_zero = abs({$fastplot}.show_zero_v - settled[0]) / lsb
   let hold_error = abs(hold_v - settled[64]) / lsb
   let bias_power = (-{$fastplot}.bias_a + 10e-6) * {$fastplot}.supply_v * 1e3
   let array_current = -{$fastplot}.array_a * 1e6
@@ -526,6 +553,15 @@ foreach code 0 31
   end
   if step_error > $step_max
     set step_max = "$&step_error"
+  end
+  if later_error > $later_max
+    set later_max = "$&later_error"
+  end
+  if pass_zero > $pass_zero_max
+    set pass_zero_max = "$&pass_zero"
+  end
+  if show_zero > $show_zero_max
+    set show_zero_max = "$&show_zero"
   end
   if dip > $dip_max
     set dip_max = "$&dip"
@@ -551,6 +587,11 @@ echo "settle_error_code0_lsb = $settle0"
 echo "settle_error_code31_lsb = $settle31"
 echo "hold_error_lsb = $hold_max"
 echo "full_scale_step_error_lsb = $step_max"
+echo "later_step_error_lsb = $later_max"
+echo "level0_after_pass_lsb = $pass_zero_max"
+echo "level0_after_show_lsb = $show_zero_max"
+let level0_error = max(max($step_max, $pass_zero_max), $show_zero_max)
+echo "level0_error_lsb = $&level0_error"
 echo "cs_dip_mv = $dip_max"
 echo "wrong_way_mv = $wrong_max"
 echo "settle_error_lsb = $settle_max"

@@ -178,6 +178,69 @@ With the default truncation tolerance the measured dead time jumped by up to
 0.3 ns from run to run of the bench. With trtol=1 it agrees within 0.01 ns
 with a run on a 10 ps step.
 
+2.10 Ring with the clock stopped or slow
+----------------------------------------
+
+The ring is dynamic, and with CLK low the master node of the first unit past
+the fill boundary floats low behind its open PMOS pass device while the unit
+before it has just turned on. The pass device's leakage lifts that node until
+the next-state gate switches and the unit turns on without a clock edge. The
+next unit follows in the same way, so a stopped-low clock lets the fill run
+on by itself. With CLK high the masters follow their inputs, every off unit's
+slave is held by its keeper, and every on unit's slave is held low by its
+lvt pass device against a next-state node that is low as well.
+
+The ring_clock bench (``make ring-clock``, benches/ring_clock.sp) runs the
+ring and the clock generator with the shift_register bench's cell loads. It
+turns on units 40 to 47 at 20 MHz from a reset with inj40 high, stops CLK low
+after the last falling edge or high after the next rising edge, and holds it
+for 1 ms. The hold is the time until a cell input moves by a tenth of the
+supply, read on a 100 ns step, and the same sample also crossed half supply
+in every run. The bench then makes a whole fill from unit 40 at 1 MHz and
+reads every unit 50 ns before each rising edge, where CLK has been low for
+longest, as the shift_register bench does at 20 MHz. The results are given
+below (``signoff sim``, schematic, one run each in ``make ring-clock``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Hold, CLK low (us)
+     - Hold, CLK high (us)
+     - Fill errors at 1 MHz
+   * - tt_1v80_27C
+     - 536
+     - at least 1,000
+     - 0
+   * - ss_1v62_m40C
+     - at least 1,000
+     - at least 1,000
+     - 0
+   * - ff_1v98_85C
+     - 3.36
+     - at least 1,000
+     - 0
+   * - ss, 1.62 V, 85 C, passives low
+     - 103
+     - at least 1,000
+     - 0
+   * - ff, 1.62 V, 85 C
+     - 3.06
+     - at least 1,000
+     - 0
+   * - ff, 1.98 V, 85 C, passives high
+     - 3.36
+     - at least 1,000
+     - 0
+
+The shortest hold with CLK low is 3.06 us, at ff, 1.62 V, 85 C. A 1 MHz clock
+at 50 % duty leaves CLK low for 0.5 us a cycle, a sixth of that, so 1 MHz is
+stated as the minimum clock. CLK may stay high for the whole millisecond
+simulated at every corner and crossing. The bench took 1,113 CPU seconds for
+the six runs, about 185 seconds each. Only the ring and clock were run at the
+slow clock, and the range search, whose comparator holds its top plates
+between the sample and the strobe, was simulated at 20 MHz only.
+
 3 Range comparator
 ==================
 
@@ -505,6 +568,105 @@ while the bias was still starting. The extracted array then gave 0.113 LSB
 at ss, 1.62 V, -40 C with low resistors, all of it in the first step. The
 ramp now starts 900 ns after the supply ramp, and the same crossing gives
 0.0024 LSB. Start-up is held by the bias bench (startup_error_pct at 400 ns).
+
+5.7 Level 0 after a full-scale step
+-----------------------------------
+
+The smallest step of the pass read 0.958, 0.940 and 0.933 LSB at tt, ss and
+ff in the CI run of commit 31711c2. A side copy of the run deck stopped at
+2.45 us (ff_1v98_85C, extracted array, LSB taken from array_settle at the
+same trim code 20) shows that this is the first step (0.933 LSB), while
+steps 2 to 4 read 0.998 LSB to 1.001 LSB. The units turned off at 2.126 us,
+and level 0 was sampled 74 ns later and still fell by 0.5 mV (0.031 LSB) in
+the next 25 ns.
+
+The slow part of the tail was not in the bias. A copy of array_settle that
+holds all off for 2 us after the full-scale step (ff_1v98_85C, trim code 20,
+extracted array) read level 0 0.099 LSB high at 70 ns, 0.027 LSB at 100 ns,
+0.010 LSB at 150 ns and 0.004 LSB at 300 ns. vbn and vbc were kicked by
+2.4 mV and 2.5 mV and were back within 0.023 mV and 0.082 mV by 70 ns, which
+accounts for about 0.008 LSB. With the comparator left out of the same copy,
+level 0 read 0.0084 LSB at 70 ns and under 1e-4 LSB at 150 ns.
+
+The tail comes from the comparator's Cs bottom plates (signal_p and signal_n),
+which float behind the open lvt signal switches during the passes. An open
+switch has its gate at VDD and still conducts in weak inversion, most of all
+when its output sits near VDD. At the step the plate on the output that rose
+lagged it by 209 mV and was back within 1.5 mV after 100 ns, and the plate on
+the output that fell stayed 245 mV above its final level and decayed over
+microseconds. The charge that the plates draw through the switches passes
+through the 5 kOhm loads (outn 1.05 mV low and outp 0.56 mV high at 70 ns,
+outp still 0.07 mV high at 300 ns). Two comparator changes were tried in the
+same copy. A PMOS that ties each bottom plate to VDD while enable is low
+removed the tail (0.0083 LSB at 70 ns) but cut the full scale by 1.4 %,
+because each open lvt switch then leaks about 1.5 uA from VDD into the low
+output. Standard-Vt signal switches of the same size removed the tail (0.0085
+LSB at 70 ns) and left the full scale unchanged, but the lvt devices were
+chosen for the threshold error at sf, 1.62 V, -40 C (3.5), so the remedy
+belongs to the comparator's own design and is not made here. With those
+switches the reworked bench below gives 0.013 LSB for level 0 in all three
+sequences, 0.055 LSB for array_settling and 0.0005 LSB for the hold error at
+ff_1v98_85C (``signoff sim``, extracted array, comparator copy with
+standard-Vt signal switches).
+
+array_settle had not seen the tail for two reasons. Its settled level 0 was
+read 160 ns after the step, where the tail still stood at about 0.01 LSB at
+ff, and level 0 followed only a long all-on hold from start-up. The settled
+ramp now holds all off for 2 us before its first step, and the fast ramp
+goes on after level 64 as the whole circuit does: the next pass's reset one
+period after the last step, then the search's last decision (all off with
+enable high, then all on) and the shown code (all off and all on for two
+periods each, enable low) before a pass's reset once more. Each of the three
+level-0 reads lies 70 ns after its reset, 5 ns ahead of the host's sampling
+edge. The largest error is printed as level0_error_lsb and held by the row
+level0_settling.
+
+The row's limit of 0.05 LSB is half of the 0.1 LSB that the step rows allow.
+Level 0's error enters the first step whole, and so does level 1's own
+settling residue, because level 0 carries no residue of the same kind to
+cancel it. The later steps settle to within 0.060 LSB to 0.088 LSB by 20 ns
+(later_step_error_lsb below), and the host samples 25 ns after the edge less
+the step delay, so the other half is left to level 1.
+
+The figures of the reworked bench are given below (``signoff sim``,
+extracted array, worse trim end). The truly settled level 0 also raised the
+array_settling figure at ff from 0.086 LSB to 0.099 LSB, because its
+largest error there is level 0's. At tt and ss that figure comes from a later
+step and did not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level 0, first pass (LSB)
+     - After a pass (LSB)
+     - After the shown code (LSB)
+     - Settling error, later steps (LSB)
+     - array_settling (LSB)
+   * - tt_1v80_27C
+     - 0.017
+     - 0.017
+     - 0.025
+     - 0.071
+     - 0.071
+   * - ss_1v62_m40C
+     - 0.020
+     - 0.020
+     - 0.020
+     - 0.088
+     - 0.088
+   * - ff_1v98_85C
+     - 0.099
+     - 0.131
+     - 0.085
+     - 0.060
+     - 0.099
+
+The row is not met at ff_1v98_85C and stands in signoff/pending until the
+comparator's open switches stop leaking. The bench leaves out two parts of the
+whole circuit's sequence: the trim step at the start of the shown code when
+the confirmation fails, and the fraction code's change one cycle after the
+first pass's reset.
 
 6 Crossings
 ===========
