@@ -20,18 +20,31 @@ riref  iref  0     100meg
 * Bias at trim code trim_code
 * ------------------------------------------------------------------------------
 * The run sets trim_code to each end of the trim in turn, because the unit's
-* cascode and source have their least headroom there.
+* cascode and source have their least headroom there. In the search's last
+* decision the code is one lower (trial_code), as when the confirmation fails
+* and the shown code is raised by one.
 .param trim_code=0
 .param trim_b4={floor(trim_code / 16)}
 .param trim_b3={floor(trim_code / 8) - 2 * floor(trim_code / 16)}
 .param trim_b2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
 .param trim_b1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
 .param trim_b0={trim_code - 2 * floor(trim_code / 2)}
-vt0    ts0   0     pwl(0 0 100n {vdd * trim_b0})
-vt1    ts1   0     pwl(0 0 100n {vdd * trim_b1})
-vt2    ts2   0     pwl(0 0 100n {vdd * trim_b2})
-vt3    ts3   0     pwl(0 0 100n {vdd * trim_b3})
-vt4    ts4   0     pwl(0 0 100n {vdd * trim_b4})
+.param trial_code={max(trim_code - 1, 0)}
+.param trial_b4={floor(trial_code / 16)}
+.param trial_b3={floor(trial_code / 8) - 2 * floor(trial_code / 16)}
+.param trial_b2={floor(trial_code / 4) - 2 * floor(trial_code / 8)}
+.param trial_b1={floor(trial_code / 2) - 2 * floor(trial_code / 4)}
+.param trial_b0={trial_code - 2 * floor(trial_code / 2)}
+vt0    ts0   0     pwl(0 0 100n {vdd * trim_b0} {again+75n} {vdd * trim_b0} {again+75n+edge} {vdd * trial_b0}
++ {again+225n} {vdd * trial_b0} {again+225n+edge} {vdd * trim_b0})
+vt1    ts1   0     pwl(0 0 100n {vdd * trim_b1} {again+75n} {vdd * trim_b1} {again+75n+edge} {vdd * trial_b1}
++ {again+225n} {vdd * trial_b1} {again+225n+edge} {vdd * trim_b1})
+vt2    ts2   0     pwl(0 0 100n {vdd * trim_b2} {again+75n} {vdd * trim_b2} {again+75n+edge} {vdd * trial_b2}
++ {again+225n} {vdd * trial_b2} {again+225n+edge} {vdd * trim_b2})
+vt3    ts3   0     pwl(0 0 100n {vdd * trim_b3} {again+75n} {vdd * trim_b3} {again+75n+edge} {vdd * trial_b3}
++ {again+225n} {vdd * trial_b3} {again+225n+edge} {vdd * trim_b3})
+vt4    ts4   0     pwl(0 0 100n {vdd * trim_b4} {again+75n} {vdd * trim_b4} {again+75n+edge} {vdd * trial_b4}
++ {again+225n} {vdd * trial_b4} {again+225n+edge} {vdd * trim_b4})
 rt0    t0    ts0   1k
 rt1    t1    ts1   1k
 rt2    t2    ts2   1k
@@ -77,9 +90,10 @@ xcmp   outp  outn  refp  refn  sample strobe enable cmp_out vdda 0 ramp_comparat
 * The fast ramp then goes on as the whole circuit does after level 64. The
 * next pass's reset turns every unit off at again, one period after the last
 * step, and its level 0 is read 70 ns later. The search's last decision
-* follows, all off with enable high and then all on, and the shown code, all
-* off and all on for two periods each with enable low, and a pass's reset
-* once more at again + 450 ns. The settled ramp ends before again.
+* follows, all off with enable high and the trial code and then all on, and
+* the shown code, all off and all on for two periods each with enable low,
+* and a pass's reset once more at again + 450 ns. The settled ramp ends
+* before again.
 .param start=500n period=50n edge=100p settle=20n rest=0 again=3800n
 vcode  code  0     pwl(0 64 {start} 64 {start+edge} 0 {start+rest+period+settle} 0
 + {start+rest+2*period} 0 {start+rest+2*period+edge} 1 {start+rest+2*period+settle} 1

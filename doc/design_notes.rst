@@ -615,8 +615,11 @@ ff, and level 0 followed only a long all-on hold from start-up. The settled
 ramp now holds all off for 2 us before its first step, and the fast ramp
 goes on after level 64 as the whole circuit does: the next pass's reset one
 period after the last step, then the search's last decision (all off with
-enable high, then all on) and the shown code (all off and all on for two
-periods each, enable low) before a pass's reset once more. Each of the three
+enable high and a trial code one below the delivered code, then all on) and
+the shown code (all off and all on for two periods each, enable low, the
+delivered code) before a pass's reset once more. The trial code stands for a
+failed confirmation, and its step back moved level 0 by under 1e-5 V at
+ff_1v98_85C. Each of the three
 level-0 reads lies 70 ns after its reset, 5 ns ahead of the host's sampling
 edge. The largest error is printed as level0_error_lsb and held by the row
 level0_settling.
@@ -663,10 +666,15 @@ step and did not move.
      - 0.099
 
 The row is not met at ff_1v98_85C and stands in signoff/pending until the
-comparator's open switches stop leaking. The bench leaves out two parts of the
-whole circuit's sequence: the trim step at the start of the shown code when
-the confirmation fails, and the fraction code's change one cycle after the
-first pass's reset.
+comparator's open switches stop leaking. The bench leaves out the fraction
+code's change one cycle after the first pass's reset.
+
+The run bench at ff_1v98_85C (``signoff sim``, extracted array) gave a
+smallest step of 0.933 LSB, as in the CI run. A copy of it with the
+standard-Vt signal switches gave 0.975 LSB, with level 0 0.047 LSB lower,
+and moved the largest step from 1.012 LSB to 1.011 LSB, the landing from
++4.16 % to +4.27 % and the step delay from 2.25 ns to 2.28 ns, at the same
+trim code 20.
 
 6 Crossings
 ===========
