@@ -665,6 +665,11 @@ step and did not move.
      - 0.060
      - 0.099
 
+Run side by side at tt_1v80_27C on the same machine, the reworked bench took
+248 CPU seconds against 232 for the deck before it (user time of
+``signoff sim``). Its runs at the three corners took 202 to 267 seconds under
+changing load.
+
 The row is not met at ff_1v98_85C and stands in signoff/pending until the
 comparator's open switches stop leaking. The bench leaves out the fraction
 code's change one cycle after the first pass's reset.
