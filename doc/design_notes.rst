@@ -195,8 +195,8 @@ ring and the clock generator with the shift_register bench's cell loads. It
 turns on units 40 to 47 at 20 MHz from a reset with inj40 high, stops CLK low
 after the last falling edge or high after the next rising edge, and holds it
 for 1 ms. The hold is the time until a cell input moves by a tenth of the
-supply, read on a 100 ns step, and the same sample also crossed half supply
-in every run. The bench then makes a whole fill from unit 40 at 1 MHz and
+supply, read on a 100 ns step. In every run that lost its state, the same
+sample had already crossed half supply. The bench then makes a whole fill from unit 40 at 1 MHz and
 reads every unit 50 ns before each rising edge, where CLK has been low for
 longest, as the shift_register bench does at 20 MHz. The results are given
 below (``signoff sim``, schematic, one run each in ``make ring-clock``).
