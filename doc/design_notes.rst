@@ -599,15 +599,15 @@ through the 5 kOhm loads (outn 1.05 mV low and outp 0.56 mV high at 70 ns,
 outp still 0.07 mV high at 300 ns). Two comparator changes were tried in the
 same copy. A PMOS that ties each bottom plate to VDD while enable is low
 removed the tail (0.0083 LSB at 70 ns) but cut the full scale by 1.4 %,
-because each open lvt switch then leaks about 1.5 uA from VDD into the low
-output. Standard-Vt signal switches of the same size removed the tail (0.0085
-LSB at 70 ns) and left the full scale unchanged, but the lvt devices were
-chosen for the threshold error at sf, 1.62 V, -40 C (3.5), so the remedy
-belongs to the comparator's own design and is not made here. With those
-switches the reworked bench below gives 0.013 LSB for level 0 in all three
-sequences, 0.055 LSB for array_settling and 0.0005 LSB for the hold error at
-ff_1v98_85C (``signoff sim``, extracted array, comparator copy with
-standard-Vt signal switches).
+because each open lvt switch then leaks about 1.5 uA (7.3 mV across 5 kOhm)
+from VDD into the low output. Standard-Vt signal switches of the same size
+removed the tail (0.0085 LSB at 70 ns) and left the full scale unchanged, but
+the lvt devices were chosen for the threshold error at sf, 1.62 V, -40 C
+(3.5), so the remedy belongs to the comparator's own design and is not made
+here. With those switches the reworked bench below gives 0.013 LSB for level 0
+in all three sequences, 0.055 LSB for array_settling and 0.0005 LSB for the
+hold error at ff_1v98_85C (``signoff sim``, extracted array, comparator copy
+with standard-Vt signal switches).
 
 array_settle had not seen the tail for two reasons. Its settled level 0 was
 read 160 ns after the step, where the tail still stood at about 0.01 LSB at
