@@ -11,10 +11,11 @@ PLOTS   := $(BUILD)/plots
 RUNS    ?= $(BUILD)/signoff/ramp
 
 .PHONY: help setup corner rtl layout run test pytest signoff figures refshort crossings \
-        trim-ss model logic flow gmid clean
+        trim-ss ring-clock model logic flow gmid clean
 
 CROSSINGS := ss_1v62_m40C_rlow,ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_m40C_rhigh,ff_1v98_85C_rhigh,sf_1v62_m40C,fs_1v62_m40C
 BLOCK_BENCHES := comparator shift_register bias array_inl
+HOT_CROSSINGS := ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_85C_rhigh
 
 # ------------------------------------------------------------------------------
 # Targets
@@ -38,6 +39,7 @@ help:
 	@echo "  make crossings  each block's shortest bench at the seven crossings"
 	@echo "  make refshort   the search with REFP = REFN at CORNER"
 	@echo "  make trim-ss    the trim bench's 8 mismatch samples at ss_1v62_m40C"
+	@echo "  make ring-clock the ring with the clock stopped and at 1 MHz"
 	@echo "  make gmid       the gm/ID tables under sizing/"
 	@echo "  make clean      removes $(BUILD)/"
 
@@ -145,6 +147,12 @@ crossings: rtl layout
 # go at a time.
 trim-ss: rtl layout
 	signoff sim $(CONFIG) trim --corner ss_1v62_m40C --samples 8 -j $(JOBS) --out $(BUILD)/trim-ss
+
+# The ring and clock with CLK stopped low and high, and a fill at the slowest
+# clock, at the three corners and the hot crossings, recorded in
+# doc/design_notes.rst.
+ring-clock: rtl layout
+	signoff sim -j $(JOBS) benches/crossings.toml ring_clock --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C,$(HOT_CROSSINGS) --out $(BUILD)/ring_clock
 
 # The model's 40 samples, with the INL plot of the worst
 model: corner setup rtl layout
