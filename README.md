@@ -45,6 +45,7 @@ Two commands cover normal work. Both install the Python packages that they use (
 | `make crossings` | Each block's shortest bench (comparator, shift_register, bias, array_inl) at the seven crossings of benches/crossings.toml | doc/design_notes.rst, section 6 |
 | `make refshort` | The search with V(REFP) = V(REFN) | doc/design_review.rst, section 3 |
 | `make trim-ss` | The trim bench's 8 mismatch samples at ss_1v62_m40C and its run there with REFN = 0 V, JOBS (2) at a time | doc/design_notes.rst, section 3 |
+| `make ring-clock` | The ring and clock with CLK stopped low and high for 1 ms, and a fill at 1 MHz, at the three corners and the three hot crossings, JOBS (2) at a time | doc/design_notes.rst, section 2.10 |
 | `make model` | The model's 40 samples, with the INL plot of the worst into build/plots/ | |
 | `make figures` | The datasheet's plots in doc/, redrawn from the signoff run that `make test` leaves in build/signoff/ramp (or RUNS=folder) | |
 | `make logic` | The controller's self-checking bench and reset test alone, into build/logic | |
@@ -151,6 +152,10 @@ The analog core, ramp_top, has the ports below. Its control inputs come from the
 | cmp_out | output | Latched decision, 1 when the full scale reaches 1.031 V(REF) |
 
 The shift register's master samples while CLK is high and its slave drives the cells while CLK is low, so the output steps just after each falling edge and settles for the rest of the cycle before the host converts on the rising edge. The clock generator drives only PH1B (the master's PMOS pass devices) and PH2 (the slave's NMOS pass devices), with 0.5 ns to 1.5 ns between them.
+
+CLK runs at 20 MHz in normal use and may run as slowly as 1 MHz at 50 % duty. Only its low phase is limited, because the ring's master nodes are dynamic while CLK is low. With CLK held low, the first unit past the fill boundary turns on by itself 3.06 us after the falling edge at ff, 1.62 V, 85 C (3.36 us at ff_1v98_85C, 103 us at ss, 1.62 V, 85 C and 536 us at tt_1v80_27C), and the units after it follow, so the pass runs ahead of the clock. A low phase must therefore end within 0.5 us, a sixth of the shortest hold. CLK may be held high for any time, and the ring held its state for the whole millisecond simulated at every corner and hot crossing. A fill at 1 MHz made no error at the three corners and the three hot crossings (`make ring-clock`, schematic, design notes 2.10). The range search was simulated at 20 MHz only, so the clock must not be slowed before trim_valid rises.
+
+Levels converted after the clock stopped low are invalid. Every pass starts with a ring reset, so the passes after it are not affected, and the host discards the interrupted pass and repeats it in one-pass mode (mode 2 with the same start_index and start_fraction), or pulses rst_n and starts the test again.
 
 From start, two cycles hold all units off at trim code 16. The range search then makes six decisions of five cycles each. A decision sets the trial code with all units off for two cycles while the comparator's top plates are held (cmp_sample), then releases the top plates, turns all units on and swaps the reference capacitors, and strobes the StrongARM two cycles later. Five decisions find the smallest code whose full scale reaches the threshold by successive approximation, and the sixth confirms it. If the confirmation fails, the code is raised by one. The delivered code is then shown all off for two cycles and all on for two, with the comparator disconnected, and trim_valid rises.
 
