@@ -73,8 +73,11 @@ xmn_level       level     level     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=
 * lower, so the two switches differ in resistance, and unequal source
 * resistance on the two top plates turns the strobe kickback into offset.
 * Low-threshold devices keep that difference small at slow NMOS and 1.62 V.
-xmp_connect_p   signal_p  enable_b  outp  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.35 ad=9.28  as=9.28  pd=64.58 ps=64.58  ; lvt, wide for low, equal resistance
-xmp_connect_n   signal_n  enable_b  outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.35 ad=9.28  as=9.28  pd=64.58 ps=64.58  ; lvt, wide for low, equal resistance
+* An open lvt switch at minimum length still conducts at ff and 85 C, and
+* the floating Cs plates then draw charge through the loads for microseconds
+* after a full-scale step. The 0.7 um length cuts that leakage.
+xmp_connect_p   signal_p  enable_b  outp  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.7  ad=4.64  as=4.64  pd=32.58 ps=32.58  ; lvt for 1.62 V, long l against leakage
+xmp_connect_n   signal_n  enable_b  outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.7  ad=4.64  as=4.64  pd=32.58 ps=32.58  ; lvt for 1.62 V, long l against leakage
 
 * Cs is two unit plates and Cr one plate 3.1% longer, both with the top plate
 * (c0) on the latch side. Equal widths hold 2 Cr / Cs within 0.03% over the
