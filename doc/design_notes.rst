@@ -435,6 +435,55 @@ decision.
      - 6
      - +4.56
 
+3.8 Open signal switches leaking
+--------------------------------
+
+The 32/0.35 um lvt signal switches still conduct in weak inversion when they
+are open at ff and 85 C, and the floating Cs bottom plates then draw charge
+through the loads for microseconds after the full-scale step at the start of a
+pass (5.7). With the equalize switch of 3.6 the threshold error no longer
+depends on the signal switches' size, so they were changed. The figures below
+come from copies of the block with each switch size, comparator bench at sf,
+1.62 V, -40 C (``signoff sim --samples 0``, schematic) and array_settle at
+ff_1v98_85C (``signoff sim``, extracted array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal switch (lvt)
+     - Threshold error at sf, REFN = 0 V and 0.3 V (mV)
+     - Level 0 after a pass at ff (LSB)
+     - Full-scale step at ff (LSB)
+   * - 32/0.35 um
+     - -0.47 and -0.16
+     - 0.131
+     - 0.099
+   * - 16/0.35 um
+     - -0.47 and -0.16
+     - 0.155
+     - 0.119
+   * - 8/0.35 um
+     - -0.78 and -0.47
+     - 0.118
+     - 0.130
+   * - 32/0.7 um
+     - -0.77 and -0.46
+     - 0.024
+     - 0.026
+   * - 16/0.7 um
+     - -0.78 and -0.77
+     - 0.015
+     - 0.016
+
+A narrower switch at minimum length made the tail worse, while the longer
+channel removed most of it, so the leakage is that of the short channel. The
+switches are now 16/0.7 um lvt. A standard-Vt switch removed the tail as well,
+but it cannot pass the outputs at sf, 1.62 V, -40 C, where the threshold
+error reached -55.7 mV (comparator copy, schematic). With 16/0.7 um the
+threshold error in the sequence is -0.47 mV, -1.41 mV and -0.47 mV at
+tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (REFN = 0 V) and within 1.41 mV at
+every corner and crossing (section 6).
+
 4 Whole circuit
 ===============
 
@@ -816,9 +865,11 @@ Run side by side at tt_1v80_27C on the same machine, the reworked bench took
 ``signoff sim``). Its runs at the three corners took 202 to 267 seconds under
 changing load.
 
-The row is not met at ff_1v98_85C and stands in signoff/pending until the
-comparator's open switches stop leaking. The bench leaves out the fraction
-code's change one cycle after the first pass's reset.
+The comparator's signal switches were then lengthened to 16/0.7 um (3.8).
+With them level 0 reads 0.018 LSB, 0.020 LSB and 0.022 LSB at tt_1v80_27C,
+ss_1v62_m40C and ff_1v98_85C, and array_settling 0.070 LSB, 0.087 LSB and
+0.053 LSB there (array_settle, ``signoff sim``, extracted array). The bench
+leaves out the fraction code's change one cycle after the first pass's reset.
 
 The run bench at ff_1v98_85C (``signoff sim``, extracted array) gave a
 smallest step of 0.933 LSB, as in the CI run. A copy of it with the
@@ -836,14 +887,22 @@ schematic, except that array_inl simulates the extracted array. The runs were
 made with ``signoff sim`` while the blocks were finished. Every block met its
 rows at every crossing.
 
+array_settle is not one of those benches, because it takes about 4 CPU
+minutes a run. It was run once at ff, 1.98 V, 85 C with high passives, where
+the loads' time constant is longest, with the final comparator (3.8). Level 0
+read 0.041 LSB there, within its 0.05 LSB, but the later steps read 0.102 LSB
+20 ns after their edges, above the 0.1 LSB of array_settling (``signoff
+sim``, extracted array). That crossing stands in signoff/pending. Standard-Vt
+signal switches gave 0.105 LSB there (comparator copy), so the comparator is
+not the cause.
+
 The comparator's threshold error referred to full scale in the search
 sequence (3.6) is given below with REFN = 0 V and 0.3 V, as the worst over
-the decision from rest and the two preceding levels, the higher of which is
-listed. Its sign was right at the threshold +-20 mV after every preceding
-level at every crossing. These runs were made after the equalize switch was
-widened (3.6), and each figure is within 0.16 mV. The largest error after a
-preceding level was +0.76 mV, at ff, 1.98 V, 85 C with high passives and
-REFN = 0 V.
+the decision from rest and the two preceding levels. Its sign was right at
+the threshold +-20 mV after every preceding level at every crossing. These
+runs were made with the final block, after the equalize switch was widened
+(3.6) and the signal switches were lengthened (3.8), and each figure is
+within 0.16 mV (comparator bench, ``signoff sim --samples 0``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -851,35 +910,27 @@ REFN = 0 V.
    * - Crossing
      - REFN = 0 V (mV)
      - REFN = 0.3 V (mV)
-     - Highest level (V)
    * - ss, 1.62 V, -40 C, passives low
-     - -0.15
-     - 0.16
-     - 1.196
+     - -0.46
+     - -0.46
    * - ss, 1.62 V, 85 C, passives low
-     - 0.16
-     - 0.16
-     - 1.196
+     - -0.47
+     - -0.15
    * - ff, 1.62 V, 85 C
+     - -0.47
      - -0.16
-     - 0.16
-     - 1.196
    * - ff, 1.98 V, -40 C, passives high
-     - -0.79
      - -0.78
-     - 1.252
+     - -0.78
    * - ff, 1.98 V, 85 C, passives high
      - -0.78
-     - -0.79
-     - 1.329
+     - -1.09
    * - sf, 1.62 V, -40 C
-     - -0.47
-     - -0.16
-     - 1.196
+     - -0.78
+     - -0.77
    * - fs, 1.62 V, -40 C
-     - -0.47
-     - 0.16
-     - 1.196
+     - -0.78
+     - -0.46
 
 The ring and clock (shift_register bench) made no fill, preset or reset error
 at any crossing. Their timing is given below.
