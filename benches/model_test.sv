@@ -51,9 +51,32 @@ module ramp_model_test;
             levels++;
             if (levels_file != 0) begin
                 $fwrite(levels_file, "%0d %0d %0d %.9e\n", injected_unit(sr_inject), fraction,
-                        $countones(model.q), vd);
+                        $countones(model.q), model.vd_at($realtime));
             end
         end
+    end
+
+    // ------------------------------------------------------------------------
+    // Search decisions
+    // ------------------------------------------------------------------------
+    // Each strobe prints its trial code, the full scale less the nominal
+    // threshold, and the decision that the controller takes at the next edge.
+    int  strobes = 0;
+    real margin;
+
+    always @(posedge cmp_strobe) begin
+        margin = model.vd_at($realtime) - model.v_held - model.threshold * model.vref;
+        @(posedge clk);
+        strobes++;
+        $display("strobe %0d %0d %.9e %0d", strobes, trim, margin, cmp_out);
+    end
+
+    // With +hold_trim the model keeps that code from the end of its own
+    // search, so its pass can be compared with a circuit that delivered it.
+    int hold_trim = -1;
+
+    always @(negedge cmp_strobe) begin
+        if (hold_trim >= 0 && strobes == 6) force model.trim = 5'(hold_trim);
     end
 
     // ------------------------------------------------------------------------
@@ -66,6 +89,10 @@ module ramp_model_test;
         if ($value$plusargs("mode=%d", value)) mode = value;
         if ($value$plusargs("index=%d", value)) start_index = value;
         if ($value$plusargs("fraction=%d", value)) start_fraction = value;
+        if ($value$plusargs("hold_trim=%d", value)) begin
+            if (value < 0 || value > 31) $fatal(1, "model_test: hold_trim %0d is no trim code", value);
+            hold_trim = value;
+        end
         if ($value$plusargs("levels=%s", path)) begin
             levels_file = $fopen(path, "w");
             if (levels_file == 0) $fatal(1, "model_test: cannot write %s", path);

@@ -21,6 +21,14 @@ CHARACTERISATION_DROP = 0.27
 CONDUCTANCE_SPAN = 0.27
 LOAD_CURRENT = 54e-6
 
+# IREF as the whole-circuit decks feed it. Their 100 MOhm to VDD adds about
+# 10 nA to IREF, and the same resistor to ground took 8 nA away, which left
+# the model's full scale 0.17 % below the running circuit's at tt_1v80_27C.
+REFERENCE_LINES = (
+    f"iiref  vdd   iref  {REFERENCE_CURRENT}",
+    "riref  vdd   iref  100meg",
+)
+
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -45,8 +53,7 @@ def deck(header, netlist, vdd, trim_code):
         "",
         "* supplies",
         f"vdd    vdd   0     {vdd}",
-        f"iiref  0     iref  {REFERENCE_CURRENT}",
-        "riref  iref  0     100meg",
+        *REFERENCE_LINES,
         "",
         "* trim code, then code 0 and each bit alone from the selector",
         f"vtrim  tsel  0     {TRIM_BITS + 1}",

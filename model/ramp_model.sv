@@ -36,7 +36,14 @@ module ramp_model (
     real vref;
     real threshold;
     real cmp_offset;
+    real cmp_offset_slope;
     real iref_scale;
+    real tau_fast;
+    real tau_hold;
+    real tau_float;
+    real tau_slow;
+    real slow_share;
+    real step_delay;
     real cell_current     [0:UNITS-1];
     real fraction_current [0:FRACTIONS-1];
     real trim_total       [0:TRIM_CODES-1];
@@ -50,16 +57,23 @@ module ramp_model (
 
     // Nominal values
     task automatic set_nominal();
-        vdd        = 1.8;
-        r_p        = 5000.0;
-        r_n        = 5000.0;
-        lambda     = 0.0;
-        v_char     = 1.54;
-        trim_char  = 16.0;
-        vref       = 1.0;
-        threshold  = 1.031;
-        cmp_offset = 0.0;
-        iref_scale = 1.0;
+        vdd              = 1.8;
+        r_p              = 5000.0;
+        r_n              = 5000.0;
+        lambda           = 0.0;
+        v_char           = 1.54;
+        trim_char        = 16.0;
+        vref             = 1.0;
+        threshold        = 1.031;
+        cmp_offset       = 0.0;
+        cmp_offset_slope = 0.0;
+        iref_scale       = 1.0;
+        tau_fast         = 0.0;
+        tau_hold         = 0.0;
+        tau_float        = 0.0;
+        tau_slow         = 0.0;
+        slow_share       = 0.0;
+        step_delay       = 0.0;
         for (int i = 0; i < UNITS; i++) begin
             cell_current[i] = 1.69e-6 * trim_gain(16.0);
         end
@@ -112,17 +126,24 @@ module ramp_model (
                 // Icarus compares strings wrongly in a case statement, so the
                 // keys are matched with an if chain.
                 known = 1'b1;
-                if      (key == "vdd")        vdd        = value;
-                else if (key == "r_p")        r_p        = value;
-                else if (key == "r_n")        r_n        = value;
-                else if (key == "lambda")     lambda     = value;
-                else if (key == "v_char")     v_char     = value;
-                else if (key == "trim_char")  trim_char  = value;
-                else if (key == "vref")       vref       = value;
-                else if (key == "threshold")  threshold  = value;
-                else if (key == "cmp_offset") cmp_offset = value;
-                else if (key == "iref_scale") iref_scale = value;
-                else                          known      = 1'b0;
+                if      (key == "vdd")              vdd              = value;
+                else if (key == "r_p")              r_p              = value;
+                else if (key == "r_n")              r_n              = value;
+                else if (key == "lambda")           lambda           = value;
+                else if (key == "v_char")           v_char           = value;
+                else if (key == "trim_char")        trim_char        = value;
+                else if (key == "vref")             vref             = value;
+                else if (key == "threshold")        threshold        = value;
+                else if (key == "cmp_offset")       cmp_offset       = value;
+                else if (key == "cmp_offset_slope") cmp_offset_slope = value;
+                else if (key == "iref_scale")       iref_scale       = value;
+                else if (key == "tau_fast")         tau_fast         = 1e9 * value;
+                else if (key == "tau_hold")         tau_hold         = 1e9 * value;
+                else if (key == "tau_float")        tau_float        = 1e9 * value;
+                else if (key == "tau_slow")         tau_slow         = 1e9 * value;
+                else if (key == "slow_share")       slow_share       = value;
+                else if (key == "step_delay")       step_delay       = 1e9 * value;
+                else                                known            = 1'b0;
 
                 for (int i = 0; i < UNITS && !known; i++) begin
                     name = $sformatf("cell%0d", i);
@@ -192,6 +213,7 @@ module ramp_model (
     // made once, because a 64-cell loop on every ring step makes a full test
     // several times slower in Icarus.
     real byte_sum [0:UNITS/8*256-1];
+    real vp_static, vn_static;
 
     always @* begin : byte_tables
         real sum;
@@ -226,26 +248,139 @@ module ramp_model (
         sink_n *= scale;
         sink_p *= scale;
 
-        vn = (vdd - r_n * sink_n * (1.0 - lambda * v_char)) / (1.0 + r_n * sink_n * lambda);
-        vp = (vdd - r_p * sink_p * (1.0 - lambda * v_char)) / (1.0 + r_p * sink_p * lambda);
+        vn_static = (vdd - r_n * sink_n * (1.0 - lambda * v_char)) / (1.0 + r_n * sink_n * lambda);
+        vp_static = (vdd - r_p * sink_p * (1.0 - lambda * v_char)) / (1.0 + r_p * sink_p * lambda);
+    end
+
+    // ------------------------------------------------------------------------
+    // Output settling
+    // ------------------------------------------------------------------------
+    // With tau_fast at 0 the outputs are the static levels. Otherwise each
+    // output follows its static level, delayed by step_delay, with a fast and a
+    // slow first-order mode, and every step splits between the two by
+    // slow_share. While the comparator is connected its capacitors slow the
+    // fast mode to tau_hold with the top plates held and tau_float after their
+    // release. Levels are read through level_p, level_n and vd_at at the
+    // instant of use, because the ports are refreshed only at events.
+    real vp_late, vn_late;
+    real target_p = 0.0, fast_p = 0.0, slow_p = 0.0, since_p = 0.0;
+    real target_n = 0.0, fast_n = 0.0, slow_n = 0.0, since_n = 0.0;
+    real tau_now = 0.0;
+    bit  started_p = 1'b0, started_n = 1'b0;
+
+    function automatic real decay(input real amplitude, input real tau, input real age);
+        if (tau <= 0.0) return 0.0;
+        return amplitude * $exp(-age / tau);
+    endfunction
+
+    function automatic real level_p(input real at);
+        if (tau_fast <= 0.0) return vp_static;
+        return target_p + decay(fast_p, tau_now, at - since_p) + decay(slow_p, tau_slow, at - since_p);
+    endfunction
+
+    function automatic real level_n(input real at);
+        if (tau_fast <= 0.0) return vn_static;
+        return target_n + decay(fast_n, tau_now, at - since_n) + decay(slow_n, tau_slow, at - since_n);
+    endfunction
+
+    function automatic real fast_tau();
+        if (cmp_enable !== 1'b1 || tau_hold <= 0.0 || tau_float <= 0.0) return tau_fast;
+        return (cmp_sample === 1'b1) ? tau_hold : tau_float;
+    endfunction
+
+    // A new time constant starts from the present deviation
+    always @(cmp_enable, cmp_sample) begin : retime
+        real now;
+        if (tau_fast > 0.0) begin
+            now     = $realtime;
+            fast_p  = decay(fast_p, tau_now, now - since_p);
+            slow_p  = decay(slow_p, tau_slow, now - since_p);
+            since_p = now;
+            fast_n  = decay(fast_n, tau_now, now - since_n);
+            slow_n  = decay(slow_n, tau_slow, now - since_n);
+            since_n = now;
+            tau_now = fast_tau();
+        end
+    end
+
+    function automatic real vd_at(input real at);
+        return level_p(at) - level_n(at);
+    endfunction
+
+    task automatic refresh();
+        vp = level_p($realtime);
+        vn = level_n($realtime);
         vd = vp - vn;
+    endtask
+
+    always @(vp_static, vn_static) begin
+        if (tau_fast <= 0.0) begin
+            refresh();
+        end else begin
+            vp_late <= #(step_delay) vp_static;
+            vn_late <= #(step_delay) vn_static;
+        end
+    end
+
+    // A step moves the target, and the output keeps its value at that instant
+    always @(vp_late) begin : step_p
+        real now, age;
+        now = $realtime;
+        age = now - since_p;
+        if (tau_now <= 0.0) tau_now = fast_tau();
+        fast_p = started_p ? decay(fast_p, tau_now, age) - (1.0 - slow_share) * (vp_late - target_p) : 0.0;
+        slow_p = started_p ? decay(slow_p, tau_slow, age) - slow_share * (vp_late - target_p) : 0.0;
+        target_p  = vp_late;
+        since_p   = now;
+        started_p = 1'b1;
+        refresh();
+    end
+
+    always @(vn_late) begin : step_n
+        real now, age;
+        now = $realtime;
+        age = now - since_n;
+        if (tau_now <= 0.0) tau_now = fast_tau();
+        fast_n = started_n ? decay(fast_n, tau_now, age) - (1.0 - slow_share) * (vn_late - target_n) : 0.0;
+        slow_n = started_n ? decay(slow_n, tau_slow, age) - slow_share * (vn_late - target_n) : 0.0;
+        target_n  = vn_late;
+        since_n   = now;
+        started_n = 1'b1;
+        refresh();
+    end
+
+    always @(clk) begin
+        if (tau_fast > 0.0) refresh();
     end
 
     // ------------------------------------------------------------------------
     // Range comparator
     // ------------------------------------------------------------------------
-    // cmp_enable only connects the comparator to the outputs, so the model,
-    // which has no connection to break, leaves it unused.
+    // cmp_enable connects the comparator, which loads the outputs (see
+    // Output settling) and starts a search with no decision before.
     real v_held = 0.0;
 
     initial cmp_out = 1'b0;
 
-    always @* begin
-        if (cmp_sample === 1'b1) v_held = vd;
+    always @(negedge cmp_sample) begin
+        v_held = vd_at($realtime);
     end
 
-    always @(posedge cmp_strobe) begin
-        cmp_out <= (vd - v_held) >= threshold * vref + cmp_offset;
+    // The threshold error follows the full scale of the decision before, which
+    // the top plates remember. The first decision of a search has none.
+    real last_full_scale = 0.0;
+    bit  has_last        = 1'b0;
+
+    always @(posedge cmp_strobe) begin : decide
+        real full_scale, offset;
+        full_scale = vd_at($realtime) - v_held;
+        offset     = cmp_offset;
+        if (has_last) offset += cmp_offset_slope * (last_full_scale - threshold * vref);
+        cmp_out         <= full_scale >= threshold * vref + offset;
+        last_full_scale  = full_scale;
+        has_last         = 1'b1;
     end
+
+    always @(negedge cmp_enable) has_last = 1'b0;
 
 endmodule
