@@ -682,9 +682,9 @@ The first agree deck stepped the thermometer count in a .dc sweep with the
 real loads. Nearly every level fell back to gmin stepping, and the 65 levels
 took 13,631 Newton iterations and 149 CPU seconds at tt_1v80_27C (extracted
 array). A transient staircase that holds each level gives the same levels in
-about a third of the time, so agree now uses it. The characterisation keeps
-.dc sweeps, because with both outputs held by sources they converge in about
-36 iterations a point.
+about a third of the time, so agree used it until it ran the whole circuit
+(7.4). The characterisation keeps .dc sweeps, because with both outputs held
+by sources they converge in about 36 iterations a point.
 
 7.2 Unsettled levels in the comparison
 --------------------------------------
@@ -692,7 +692,8 @@ about a third of the time, so agree now uses it. The characterisation keeps
 With a 10 ns hold, a level still moved by up to 0.019 LSB in the last 3 ns
 before it was read, and agree gave 0.029 LSB to 0.032 LSB over the corners,
 mostly from settling (agree bench, ``signoff sim``, extracted array against
-the model). The hold is now 25 ns.
+the model). The hold was raised to 25 ns, until agree ran the whole circuit
+(7.4).
 
 7.3 Fraction cells below their weights
 --------------------------------------
@@ -718,3 +719,205 @@ levels and those codes fall on the widest fraction gap. The end-point fit
 then spreads the two missing widths along the whole estimate as a tilt of
 up to 0.4 ADC LSB, with the four-code ripple of the fraction gaps on top.
 Fraction cells at their exact weights would remove both.
+
+7.4 Agreement judged on operating points
+----------------------------------------
+
+The first agree bench forced a transistor staircase to the model's trim code,
+drove it from ideal sources that held each level 25 ns from rest, and gave the
+model's comparator no threshold error. It printed 0.0078 LSB, 0.0091 LSB and
+0.0064 LSB at tt, ss and ff in the CI run of commit 31711c2, while the run
+bench's sampled pass in the same CI run differed from the model by 0.087 LSB,
+0.655 LSB and 0.083 LSB, and at ss the model's search delivered code 8
+against the circuit's 9.
+
+agree now runs the whole circuit through reset, the search and one pass at
+index 17 and F = 2, with the run deck's host, solver settings and 40-minute
+limit, and runs the model through the same controller with parameters
+characterised at the same corner. The model keeps the circuit's delivered
+code from the end of its own search (the +hold_trim argument of the model
+testbench), and every sampled level is compared in LSB of the circuit's own
+full scale. Both codes are printed with the margin (full scale less
+1.031 V(REF)) and the decision at each strobe. The project's row
+model_code_agreement counts a different code as a failure when, at the first
+decision on which the two searches split, the circuit's margin lies further
+from the comparator's characterised threshold error than its uncertainty
+(7.8).
+
+The bench gives the figures below (``signoff sim``, extracted array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Circuit code
+     - Model code
+     - Largest error (LSB)
+     - At count
+     - Level 0 (LSB)
+   * - tt_1v80_27C
+     - 13
+     - 13
+     - 0.0111
+     - 0
+     - -0.0111
+   * - ss_1v62_m40C
+     - 9
+     - 9
+     - 0.0197
+     - 2
+     - -0.0007
+   * - ff_1v98_85C
+     - 20
+     - 20
+     - 0.0142
+     - 54
+     - -0.0027
+
+The bench took 313 s, 322 s and 299 s of user time at tt, ss and ff in runs of
+``signoff sim`` on a machine loaded to about 3 to 5 on 8 cores. At tt the
+settle deck took 73 s, the comparator deck 29 s and the cell characterisation
+21 s of it, and the circuit run the rest.
+
+7.5 Reference current fed two ways
+----------------------------------
+
+With settling in the model (7.6), agree still read 0.061 LSB at count 2 at
+tt_1v80_27C, and its error fell from +0.046 LSB at count 0 to -0.059 LSB at
+count 64, because the model's full scale was 0.164 % below the circuit's. The
+characterisation fed IREF with its 100 MOhm resistor to ground, which takes
+about 8 nA from the 10 uA, while the whole-circuit decks tie it to VDD, which
+adds about 10 nA. The characterisation now feeds IREF as the whole-circuit
+decks do, and the full scales agree within 0.017 % at the three corners
+(agree bench, ``signoff sim``, extracted array). The 0.061 LSB comes from
+agree's decks run outside signoff on the bench's header and netlist. The block benches array_inl, array_settle, bias and noise
+still tie the resistor to ground.
+
+7.6 Sampled levels behind their static values
+---------------------------------------------
+
+The host samples each level 25 ns after the falling clock edge that makes its
+step. At tt_1v80_27C the circuit's sampled levels lie 0.028 LSB to 0.030 LSB
+below the same levels 26.5 ns later, when their steps have settled (agree's
+circuit deck, extracted array). The model's outputs now follow each step of
+its static levels after a delay, with a first-order fast mode and the slow
+mode of 7.7. A transient of its own (the settle deck of benches/ramp_settle.py)
+gives the fast mode. It holds the array, bias, loads, 1 pF host loads and the
+comparator at the circuit's delivered code, with the stepping cell driven by
+a ring unit from the clock generator, so that the ring's delay is included,
+and the other cells by inverters from 100 ps edges. The step is taken at
+mid-scale. The time constant comes from the residues 20 ns and 30 ns after
+the falling clock edge and the delay from the residue at 25 ns, which the
+model therefore gives exactly.
+
+The table below gives the fitted modes (agree bench, ``signoff sim``,
+extracted array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast mode (ns)
+     - Delay (ns)
+     - Unit step left at sampling (LSB)
+     - Slow mode (% of the step, ns)
+     - Held, floating (ns)
+   * - tt_1v80_27C
+     - 6.59
+     - 1.44
+     - 0.028
+     - 0.62, 19.7
+     - 9.81, 6.59
+   * - ss_1v62_m40C
+     - 7.23
+     - 2.11
+     - 0.042
+     - 0.62, 20.4
+     - 12.04, 7.23
+   * - ff_1v98_85C
+     - 5.81
+     - 1.22
+     - 0.017
+     - 0.79, 33.1
+     - 5.81, 5.81
+
+Without the comparator the unit step leaves 0.027 LSB in place of 0.028 LSB at
+tt. On one circuit run at tt, the static model read 0.039 LSB (count 4), the
+fast mode alone 0.020 LSB (count 0), and both modes 0.011 LSB (agree's decks
+run outside signoff, extracted array). The largest remaining errors sit at
+counts 2, 4 and 9 (0.008 LSB to 0.020 LSB at tt and ss), whose steps (cells
+18, 20 and 25 in this pass) settle more slowly than the mid-scale step of the
+characterisation, and at ff near count 54 (0.014 LSB), where the model lies
+above the circuit.
+
+7.7 Level 0 after the full-scale fall
+-------------------------------------
+
+The full-scale fall leaves a slow mode beside the fast one, and its size
+depends on what the outputs did before. At ff_1v98_85C a fall from an all-on
+level held for 300 ns leaves 0.102 LSB at the sampling of level 0, 75 ns
+later, while the same fall in the sequence that ends a search (all on, 100 ns
+off, 100 ns on, then off) leaves 0.054 LSB (settle deck run outside signoff,
+extracted array). The model's modes are linear and do not give that
+difference. Characterised from the long-held fall, the model's level 0 stood
+0.047 LSB above the circuit's at ff and its search margins 1.5 mV to 3.1 mV
+below the circuit's (agree bench, ``signoff sim``). The settle deck now makes
+the fall in the search's own sequence, and the slow mode is fitted through its
+residues 75 ns and 125 ns after the fall. Level 0 then agrees within 0.011
+LSB, 0.001 LSB and 0.003 LSB at tt, ss and ff (agree bench, ``signoff sim``).
+Every later pass of a full test starts from the top of the previous ramp,
+whose fall leaves the larger tail.
+
+7.8 Comparator threshold in the search sequence
+-----------------------------------------------
+
+The model's comparator had no threshold error, and at ss_1v62_m40C the
+circuit's second decision (code 8, after code 16) decided 0 at a margin of
++6.8 mV, so the circuit landed on code 9 and the model on 8. agree now
+characterises the comparator alone in the search's own sequence. Its outputs
+are driven through the characterised load resistors and 1.15 pF from sources
+that step as the ring does, and staircases of decisions 1 mV of full scale
+apart, from -15 mV to +15 mV around 1.031 V(REF), run three ways: in a row,
+and each after a decision at a full scale 15 % above or below the threshold.
+The threshold error is taken as a line in the full scale of the decision
+before, through the mean of the three staircases' thresholds, and the
+uncertainty is the largest distance of a staircase's threshold from that line
+plus its half-step. The model takes the line, and its first decision of a
+search the value at the threshold.
+
+At ss the three thresholds are 7.5 mV, 9.5 mV and 5.5 mV (agree bench,
+``signoff sim``), so the second decision sees 9.6 mV after code 16 and the
+model decides 0 there, as the circuit did. With a constant error of 7.5 mV it
+had decided 1 at its margin of 7.9 mV (agree's decks run outside signoff on
+the same circuit run). At tt and ff every staircase gives 0.5 mV. A run of the
+comparator deck on a 0.5 ns step gave the same thresholds at ss. A 2 ns step
+gave 7.5 mV with 2.5 mV of uncertainty at ss and 0.3 mV with 5.2 mV at ff, so
+the deck runs on a 1 ns step.
+
+7.9 Search levels loaded by the comparator
+------------------------------------------
+
+While the comparator is connected, its capacitors load the outputs. At
+ss_1v62_m40C the circuit's all-off level before the second release still moved
+by 10.8 mV in its last 20 ns, and with the pass's time constant the model's
+margin at that strobe was 3.5 mV above the circuit's (agree bench, ``signoff
+sim``). The settle deck therefore ends with two decisions with the comparator
+connected: a rise read at its strobe, with the top plates floating, and a fall
+read at its release, with them held. The model's fast mode takes these time
+constants while cmp_enable is high, and never one below the pass's. The
+margins then agree with the circuit's within 0.5 mV, 1.3 mV and 1.5 mV at tt,
+ss and ff (agree bench, ``signoff sim``). At ff the held time constant equals
+the pass's, and the model's margins stay 0.8 mV to 1.4 mV below the circuit's
+at every strobe, for a cause not yet found.
+
+7.10 Model bench without settling
+---------------------------------
+
+The model bench gives the model no settling and no comparator error. Every
+level of a pass lags by the same share of its own step, which moves the whole
+ramp and not its code density, and the settle and comparator decks would add
+about 100 CPU seconds to each of its 41 runs, which take 31 s each. The bench
+moves only through the characterisation's reference current (7.5). In a run of
+``signoff sim`` at tt_1v80_27C the largest INL estimate error of the 40
+samples is 0.429 ADC LSB (0.439 in the CI run of commit 31711c2), the nominal
+0.756 ADC LSB (0.728), and the averaged-output spread 0.974 (0.974).

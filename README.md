@@ -150,11 +150,12 @@ The results are in the table below (CI run).
 | The same from index point 0 alone | 1.15 to 2.49 ADC LSB | printed |
 | Averaged-output deviation at p = 16, s = 2, over its closed-form sigma | sigma 0.974 over the 40 samples | 0.7 to 1.3 |
 | Unit current sigma | 3.24 % to 4.76 % | printed |
-| Model against the transistor pass at index 40, F = 5 | 0.0064 to 0.0091 LSB over the corners | at most 0.1 |
 
 A single index point leaves each code with about two levels and keeps the cells' mismatch in the ramp, so its error is several times that of the full test. The fraction cells come out at 0.884, 0.907 and 0.947 of their weights (design notes, section 7.3), which is why the nominal error is larger than that of a mismatched sample, where the index points dither the levels. The plot below shows the INL and its estimate for the worst host ADC of the worst sample, drawn by doc/plot_model.py.
 
 ![INL estimate error](doc/ramp_model_inl.png)
+
+The agree bench compares the model with the running circuit (design notes, 7.4 to 7.10). It runs the whole circuit through reset, the search and one pass at index 17 and F = 2, and the model through the same controller at the circuit's delivered code, with parameters characterised at the same corner: the cells, the settling of the loaded outputs with the comparator connected and disconnected, and the comparator's threshold error in the search sequence (benches/ramp_settle.py). In runs of `signoff sim` at commit 939425b, every sampled level agreed within 0.0111 LSB, 0.0197 LSB and 0.0142 LSB at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C against the 0.1 LSB of model_agreement, and both searches delivered codes 13, 9 and 20 with the same decision at every strobe (row model_code_agreement). The bench took 5.0 to 5.4 CPU minutes a corner. In the CI run of commit 31711c2 the earlier bench, which compared the model with operating points of the array, gave 0.0064 to 0.0091 LSB.
 
 ## 8 Verification status
 
