@@ -5,6 +5,7 @@
 """Characterises the array, bias and loads by operating points for the model."""
 
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -129,6 +130,20 @@ def run_deck(directory, name, text):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or f"{name}_done" not in result.stdout:
         raise CharacterisationError(f"ngspice failed on {path}, see {name}.log")
+    failed = log_errors(result.stdout + result.stderr)
+    if failed:
+        raise CharacterisationError(f"{path}: {failed[0]}, see {name}.log")
+
+
+# ngspice reports some failures and carries on, the co-simulation's time
+# reversal among them, and every one of them voids the run.
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|time reversal|timestep too small|"
+                        r"simulation\(s\) aborted|interrupted due to error", re.IGNORECASE)
+
+
+def log_errors(text):
+    """Lines of an ngspice log that void its results."""
+    return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
 
 
 def characterise(directory, header, netlist, vdd, trim_code=16):

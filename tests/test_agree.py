@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 sys.path.insert(0, os.path.dirname(__file__))
 import agree  # noqa: E402
 import model  # noqa: E402
+import ramp_cells  # noqa: E402
 import ramp_levels as rl  # noqa: E402
 import ramp_settle as rs  # noqa: E402
 from test_ramp_levels import PERIOD, VDD, ideal_levels, synthetic_run  # noqa: E402
@@ -373,3 +374,23 @@ def test_model_level_record(tmp_path):
     (tmp_path / "levels.txt").write_text("\n".join(lines + lines[-1:]) + "\n")
     with pytest.raises(model.ModelError):
         agree.model_ramp(str(tmp_path))
+
+
+# ------------------------------------------------------------------------------
+# ngspice logs
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("line", [
+    "Error: time reversal (2.0875e-06->2.0874e-06) in Icarus Shim VPI!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-06",
+    "ERROR: no such vector v(outq)",
+    "simulation(s) aborted",
+])
+def test_log_errors_void_a_run(line):
+    log = "Note: Starting dynamic gmin stepping\n" + line + "\ncircuit_done\n"
+    assert ramp_cells.log_errors(log) == [line.strip()]
+
+
+def test_clean_log_has_no_errors():
+    log = ("Reducing trtol to 1 for xspice 'A' devices\n24: condition met: stop when time > 2e-06\n"
+           "run simulation interrupted\nNote: Dynamic gmin stepping completed\nlevel0_error_lsb = 1\n")
+    assert ramp_cells.log_errors(log) == []
