@@ -908,7 +908,10 @@ constants while cmp_enable is high, and never one below the pass's. The
 margins then agree with the circuit's within 0.5 mV, 1.3 mV and 1.5 mV at tt,
 ss and ff (agree bench, ``signoff sim``). At ff the held time constant equals
 the pass's, and the model's margins stay 0.8 mV to 1.4 mV below the circuit's
-at every strobe, for a cause not yet found.
+at every strobe. The first strobe there follows a rise from a long-held
+all-off level and reads 0.77 mV low, close to the 0.87 mV that the slow mode,
+fitted on a fall, leaves of a rise at the strobe, so the slow mode probably
+overstates the tail of a rise at ff.
 
 7.10 Model bench without settling
 ---------------------------------
