@@ -5,6 +5,7 @@
 """Characterises the array, bias and loads by operating points for the model."""
 
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -20,6 +21,14 @@ REFERENCE_CURRENT = 10e-6
 CHARACTERISATION_DROP = 0.27
 CONDUCTANCE_SPAN = 0.27
 LOAD_CURRENT = 54e-6
+
+# IREF as the whole-circuit decks feed it. Their 100 MOhm to VDD adds about
+# 10 nA to IREF, and the same resistor to ground took 8 nA away, which left
+# the model's full scale 0.17 % below the running circuit's at tt_1v80_27C.
+REFERENCE_LINES = (
+    f"iiref  vdd   iref  {REFERENCE_CURRENT}",
+    "riref  vdd   iref  100meg",
+)
 
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
@@ -45,8 +54,7 @@ def deck(header, netlist, vdd, trim_code):
         "",
         "* supplies",
         f"vdd    vdd   0     {vdd}",
-        f"iiref  0     iref  {REFERENCE_CURRENT}",
-        "riref  iref  0     100meg",
+        *REFERENCE_LINES,
         "",
         "* trim code, then code 0 and each bit alone from the selector",
         f"vtrim  tsel  0     {TRIM_BITS + 1}",
@@ -122,6 +130,20 @@ def run_deck(directory, name, text):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or f"{name}_done" not in result.stdout:
         raise CharacterisationError(f"ngspice failed on {path}, see {name}.log")
+    failed = log_errors(result.stdout + result.stderr)
+    if failed:
+        raise CharacterisationError(f"{path}: {failed[0]}, see {name}.log")
+
+
+# ngspice reports some failures and carries on, the co-simulation's time
+# reversal among them, and every one of them voids the run.
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|time reversal|timestep too small|"
+                        r"simulation\(s\) aborted|interrupted due to error", re.IGNORECASE)
+
+
+def log_errors(text):
+    """Lines of an ngspice log that void its results."""
+    return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
 
 
 def characterise(directory, header, netlist, vdd, trim_code=16):
