@@ -343,3 +343,168 @@ trim_valid, was 0.814 V (levels -0.412 V and +0.402 V), which a host would
 otherwise have taken as a valid, undersized stimulus. The bench prints no
 full-scale error when the reference is shorted, so signoff reports the
 ground-reference row of this deck as not measured in that run, as expected.
+
+4 Review of the model landing
+=============================
+
+The cases below were found in the netlists and benches, in the waveforms of
+the CI run of commit 892e0c1 in a fresh clone, and in short side runs. Each
+gives the failing case, its severity, the fix, the test or run that covers it
+and its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - The comparator bench started every decision from rest, with the
+       outputs already at the all-off level. In the search each output swings
+       by about 0.5 V from the previous decision's all-on level when the ring
+       resets, 75 ns before the top plates are released, and a copy of the
+       bench with that swing gave +8.23 mV (REFN = 0 V) and +7.22 mV
+       (REFN = 0.3 V) at ss_1v62_m40C. The search there delivered code 9
+       (+6.00 %) where the bias bench puts the threshold at code 7.53.
+     - Risks full_scale_trimmed at ss
+     - An equalize switch of 4/0.35 um lvt settles the plates' difference
+       before the release, with no cycle added. The comparator bench runs
+       each decision in the search's own sequence, from rest and after the
+       lowest and the highest preceding all-on level, and
+       comparator_offset_ground and comparator_offset_mid hold it within
+       +-8 mV. The signal switches were later lengthened to 16/0.7 um (case
+       M3).
+     - comparator bench at every corner (CI) and crossing (``make
+       crossings``); run and trim (REFN = 0 V) benches at ss_1v62_m40C;
+       ``make trim-ss``
+     - Fixed: within 1.41 mV at every corner and crossing (design notes,
+       3.6, 3.8 and 6); CI_M1
+   * - M2
+     - agree compared operating points with a model made from operating
+       points, with the transistor staircase forced to the model's code. The
+       model's levels differed from the run bench's sampled pass by 0.087,
+       0.655 and 0.083 LSB at tt, ss and ff in the same CI run.
+     - Hides a model error from model_agreement
+     - agree runs the whole circuit through reset, the search and one pass
+       at index 17 and F = 2, and the model through the same controller,
+       held at the circuit's code. The model takes the loaded outputs'
+       settling and the comparator's in-sequence threshold error from
+       characterisations of its own, and IREF is fed as in the
+       whole-circuit decks (design notes, 7.4 to 7.10).
+     - agree at every corner (model_agreement and the project's
+       model_code_agreement); pytest tests/test_agree.py
+     - Fixed: CI_M2
+   * - M3
+     - Level 0 of every pass was read 100 ns after the full-scale fall and was
+       still high by 0.04 to 0.07 LSB, so the first step read 0.956, 0.935
+       and 0.930 LSB at tt, ss and ff (CI run of commit 892e0c1).
+     - Takes two thirds of the ramp_step_min margin at ff
+     - The tail was the comparator's Cs bottom plates, floating behind
+       open 32/0.35 um lvt signal switches that leak at ff and 85 C. The
+       switches are now 16/0.7 um lvt. array_settle reads level 0 in the
+       whole circuit's three sequences against a level settled for 2 us.
+     - array_settle at every corner (project row level0_settling, at most
+       0.05 LSB); run bench at every corner
+     - Fixed: CI_M3
+   * - M4
+     - The dynamic ring had no stated minimum clock. With CLK held low at ff,
+       1.98 V, 85 C the first unit past the fill boundary turned on 3.25 us
+       after the falling edge.
+     - Minor, undocumented limit of use
+     - The datasheet states 1 MHz at 50 % duty, that CLK may be held high,
+       and how the host recovers from a stop with CLK low.
+     - ``make ring-clock`` at the three corners and the three hot
+       crossings (design notes, 2.10)
+     - Covered: hold with CLK low at least 3.06 us, with CLK high at
+       least 1 ms, no fill error at 1 MHz (schematic)
+   * - M5
+     - ``make run CORNER=nokit`` emptied the last run's folder before signoff
+       refused the corner. ``make layout`` failed on a fresh clone without
+       gdstk. ``make run`` rewrote the datasheet's plots, with no corner in
+       their titles. host_adc.read_levels accepted a file cut inside its last
+       number and raised UnicodeDecodeError without the file's name. The
+       output and the README disagreed on schematic and extracted, and on
+       the run time.
+     - Minor, misleads a new user
+     - The corner is looked up in the limits first (benches/corners.py).
+       Every target that needs a package calls ``make setup``. ``make run``
+       plots into build/plots/ under the corner's name, and ``make figures``
+       redraws the datasheet's plots from a signoff run. The level and
+       waveform readers refuse a cut line and bytes that are not text with
+       the file and line. ``make run`` says how long it takes and what
+       schematic means in its table, and the README puts setup and use
+       first.
+     - pytest: tests/test_make.py (run, model and refshort with
+       CORNER=nokit keep the last run's files), cut and binary level records
+       and waveform files in tests/test_host_adc.py and
+       tests/test_ramp_levels.py; ``make run`` in a fresh clone
+     - Fixed
+
+5 Review of the amendment
+=========================
+
+The amendment of the plan (exact fractions, test modes and figures from the
+circuit in operation) was reviewed by one reviewer who had no part in it.
+Findings 12 and 13 concern the fraction divider, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 11
+     - agree as planned runs a whole circuit in a bench limited to 10
+       minutes, and the CI budget mixed wall and CPU time.
+     - Fails model_agreement by time-out
+     - agree has the run bench's 40-minute limit, and the CI budget is the
+       user time of the whole .ci/run.
+     - agree at every corner; the user time of .ci/run
+     - Fixed: CI_A11
+   * - 12
+     - The divider's gates on vbc would slow its recovery after a
+       full-scale step, and a divider gate at the cascode's voltage would
+       raise the block's scale.
+     - Fails array_settling at ff
+     - The divider gets a gate line of its own, off vbc.
+     - array_settle at every corner with the new block; the
+       characterisation prints the weights
+     - Open: the fraction divider is not built yet
+   * - 13
+     - A one-unit source at four times the unit's area cannot be built from
+       the unit's W and L, and other geometries measured 11 % to 15 % off.
+     - Misses the fraction budget
+     - N exact unit copies with mult feed 16 N divider devices.
+     - fraction-weight rows, nominal at every corner and over 40 samples
+     - Open: the fraction divider is not built yet
+   * - 14
+     - The search has three spare cycles, so a timing remedy fails
+       trim_cycles, and a 10 mV systematic comparator error with the 1.1 %
+       root sum of squares reaches 7.2 % at ss.
+     - Fails full_scale_trimmed at ss
+     - The remedy is in the front end (case M1), and trim_cycles stays 37.
+       The in-sequence error is held within 8 mV.
+     - comparator bench in the search sequence at every corner in CI and at
+       the crossings (``make crossings``)
+     - Fixed: within 1.41 mV at every corner and crossing, under the 3 mV
+       aim (comparator bench, schematic)
+   * - 15
+     - Comparing trim codes lets a correct model fail model_agreement, and
+       the running circuit's levels lag their static values.
+     - Fails model_agreement for a reason other than the levels
+     - Levels are compared with the model held at the circuit's code. Both
+       codes, margins and decisions are printed at each strobe, and the
+       project's row model_code_agreement counts a split as a failure only
+       where the circuit's margin lies further than the characterised
+       uncertainty from the threshold error at that strobe. The model gives
+       each level its first-order settling up to the sampling edge.
+     - agree at every corner; pytest tests/test_agree.py
+     - Covered: CI_A15
