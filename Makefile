@@ -108,12 +108,21 @@ pytest: setup
 
 # Every configuration in signoff/ is run whole and at the same time, each into
 # its own log, which is printed once all have ended. A failure in one does not
-# stop the others.
+# stop the others. The cores are shared out rather than given whole to each,
+# because the large runs slow each other down through the memory they share.
+# With every core given to each configuration, array_settle took 13.6 CPU
+# minutes at tt_1v80_27C against 3.3 when run alone.
+CORES       := $(shell nproc)
+ARRAY_CORES := $(if $(filter 1 2 3 4,$(CORES)),1,2)
+RAMP_CORES  := $(shell echo $$(( $(CORES) - $(ARRAY_CORES) > 2 ? $(CORES) - $(ARRAY_CORES) : 2 )))
+
 signoff: rtl layout
 	mkdir -p $(BUILD)/logs
 	for config in $(CONFIGS); do \
-	    (signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1; \
-	     echo $$? > $(BUILD)/logs/$$(basename $$config .toml).status) & \
+	    name=$$(basename $$config .toml); \
+	    cores=$$([ $$name = array ] && echo $(ARRAY_CORES) || echo $(RAMP_CORES)); \
+	    (signoff run -j $$cores $$config > $(BUILD)/logs/$$name.log 2>&1; \
+	     echo $$? > $(BUILD)/logs/$$name.status) & \
 	done; wait
 	status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); cat $(BUILD)/logs/$$name.log; \

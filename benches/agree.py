@@ -27,10 +27,10 @@ VREFN = 0.3
 VREF = 1.0
 THRESHOLD = 1.031
 
-# Reset, search and pass as in the run deck. The pass runs at trtol 1 from
-# FINE_FROM, between the falling edge at 2.075 us and trim_valid at 2.1 us.
+# Reset, search and pass as in the run deck, but the pass stays at trtol 7.
+# Only the run bench's step delay needs trtol 1, and the sampled levels moved
+# by under 0.001 LSB between the two in the run deck.
 RESET_RELEASE = 277e-9
-FINE_FROM = 2.0875e-6
 RUN_END = 5.46e-6
 CMP_FILE = "agree_cmp.txt"
 
@@ -60,10 +60,6 @@ def circuit_deck(header, netlist, directory):
         f".param {bits('fraction', FRACTION, 3)}",
         f".param vrefn={VREFN} vref={VREF}",
         f".param t_release={RESET_RELEASE * 1e9:g}n",
-        "",
-        ".control",
-        f"set fine_from = {FINE_FROM:.6e}",
-        ".endc",
         "",
         f".include {ROOT}/blocks/ramp_shift_register.spice",
         f".include {ROOT}/blocks/ramp_top.spice",
