@@ -435,6 +435,11 @@ decision.
      - 6
      - +4.56
 
+``make trim-ss`` was run again with the final signal switches (3.8). Every
+sample landed on the same code at the same full scale within 0.01 %, and the
+run with REFN = 0 V delivered code 8 at +4.17 % (trim bench, ``signoff sim``,
+extracted array).
+
 3.8 Open signal switches leaking
 --------------------------------
 

@@ -335,14 +335,14 @@ from its schematic. Other runs are schematic unless they say extracted.
 
 ``make refshort`` runs the trim bench at tt_1v80_27C with V(REFP) = V(REFN)
 = 0 V and nominal devices, with the extracted array and every other block from
-its schematic. It was last run before the units' switch driver was resized
-(case R4), in about 12 minutes of wall time, and was not repeated after that. Every decision reached the threshold, the confirming decision at
-code 0 did too, and the search ended at code 0 with range_fault high,
-37 cycles after the reset release. The full scale of code 0, shown before
-trim_valid, was 0.814 V (levels -0.412 V and +0.402 V), which a host would
-otherwise have taken as a valid, undersized stimulus. The bench prints no
-full-scale error when the reference is shorted, so signoff reports the
-ground-reference row of this deck as not measured in that run, as expected.
+its schematic. It was run last with the final comparator (cases M1 and M3).
+Every decision reached the threshold, the confirming decision at code 0 did
+too, and the search ended at code 0 with range_fault high, 37 cycles after the
+reset release. The full scale of code 0, shown before trim_valid, was 0.814 V
+(levels -0.412 V and +0.402 V), which a host would otherwise have taken as a
+valid, undersized stimulus. The bench prints no full-scale error when the
+reference is shorted, so signoff reports the ground-reference row of this deck
+as not measured and ``make refshort`` ends with an error, as expected.
 
 4 Review of the model landing
 =============================
