@@ -2,7 +2,7 @@
 
 orogen-ramp is a self-ranging stimulus DAC on SKY130 for the code-density linearity test of a host chip's 8-bit ADC. Sixty-four unit current cells of about 1.7 uA are steered into two 5 kOhm res_high_po loads, so the differential output spans about 1.09 V before the search and about 1.04 V after it (bias and run benches at tt_1v80_27C in the CI run, extracted array). A dynamic shift-register ring turns the cells on one a cycle from a chosen index point, and over 64 passes from 64 index points (cyclic deterministic dynamic element matching) every cell is used equally often, so the averaged ramp is linear whatever the cell mismatch. Three fraction cells of 1/8, 1/4 and 1/2 unit offset each pass, so the levels of a full test fall about half an ADC LSB apart. At power-up the controller trims the bias until the full scale is just above the ADC's input range, measured by a switched-capacitor StrongARM comparator against the host's own reference.
 
-With unit currents from 40 mismatch samples of the extracted array, a real-number model of the IP driven by the same controller estimates the INL of every code of 100 model flash ADCs within 0.439 ADC LSB.
+With unit currents from 40 mismatch samples of the extracted array, a real-number model of the IP driven by the same controller estimates the INL of every code of 100 model flash ADCs within 0.429 ADC LSB (the CI run of commit 8cc4313).
 
 ## 1 Block diagram
 
@@ -55,32 +55,34 @@ Two commands cover normal work. Both install the Python packages that they use (
 
 ## 3 Results
 
-The table below gives the main figures at tt_1v80_27C. Each comes from the CI run of commit 31711c2, and says whether it was simulated with the extracted array (capacitance only), with every other block from its schematic with junction areas and estimated wire loads, or with the model. The figures at the other corners are in section 9.
+The table below gives the main figures at tt_1v80_27C. Each comes from the CI run of commit 8cc4313, and says whether it was simulated with the extracted array (capacitance only), with every other block from its schematic with junction areas and estimated wire loads, or with the model. The figures at the other corners are in section 9.
 
 | Figure | Limit | tt_1v80_27C | Bench | From |
 |---|---|---|---|---|
-| Smallest step of the index-40 pass | at least 0.9 LSB | 0.958 LSB | run | extracted array |
+| Smallest step of the index-40 pass | at least 0.9 LSB | 0.961 LSB | run | extracted array |
 | Largest step of the index-40 pass | at most 1.1 LSB | 1.012 LSB | run | extracted array |
-| Full scale after the search, above 1.0 V | 1 % to 7 % | +4.15 % | run | extracted array |
+| Full scale after the search, above 1.0 V | 1 % to 7 % | +4.17 % | run | extracted array |
 | Full scale before the search (code 16) | printed | +9.48 % | run | extracted array |
 | Trim code reached | printed | 13 | run | extracted array |
 | Cycles from reset release to the final code | at most 40 | 37 | run | extracted array |
 | Supply power at 20 MHz, IREF included | at most 1.3 mW | 0.274 mW | run | extracted array |
 | Falling CLK edge to a tenth of an output step | at most 4.5 ns | 2.69 ns | run | extracted array |
-| Settling error 20 ns after each step (70 ns after the full-scale step) | at most 0.1 LSB | 0.071 LSB | array_settle | extracted array |
+| Settling error 20 ns after each step | at most 0.1 LSB | 0.070 LSB | array_settle | extracted array |
+| Level 0 of a pass, 70 ns after the reset from all on | at most 0.05 LSB | 0.018 LSB | array_settle | extracted array |
 | End-point INL, nominal devices | at most 0.1 LSB | 0.0048 LSB | array_inl | extracted array |
-| Largest INL_k estimate error, 40 samples, 100 host ADCs | at most 1.0 ADC LSB (stretch 0.5) | 0.439 ADC LSB | model | model |
-| The same from a single index point | printed | 2.49 ADC LSB | model | model |
+| Largest INL_k estimate error, 40 samples, 100 host ADCs | at most 1.0 ADC LSB (stretch 0.5) | 0.429 ADC LSB | model | model |
+| The same from a single index point | printed | 2.34 ADC LSB | model | model |
 | Averaged-output spread against its closed form, sigma of 40 samples | 0.7 to 1.3 | 0.974 | model | model |
-| Model against transistors, every level of one pass | at most 0.1 LSB | 0.0078 LSB | agree | model and extracted array |
+| Model against the running circuit, every sampled level of one pass | at most 0.1 LSB | AGREE_TT LSB | agree | model and extracted array |
+| Trim codes of model and circuit that differ beyond the comparator's uncertainty | 0 | 0 | agree | model and extracted array |
 | Controller bench failures and checks | 0 failures, at least 1,000 checks | 0, 143,539 | logic | RTL |
 | Unknown controller outputs after reset | 0 | 0 | logic | RTL |
 | Controller routing violations, worst setup and hold slack | 0, at least 0 ns | 0, 34.98 ns, 0.146 ns | flow | routed controller |
 | Differential output noise, 100 Hz to 10 GHz | printed | 193 uV | noise | estimate from .noise |
-| Comparator offset sigma referred to FS, 16 samples | printed | 1.67 mV | comparator | schematic |
+| Comparator offset sigma referred to FS, 16 samples | printed | 1.88 mV | comparator | schematic |
 | Area of the drawn array | printed | 10,666 um2 | array.toml | layout |
 
-The plot below is from the run bench at tt_1v80_27C in the CI run of commit 9152435, drawn by doc/plot_ramp.py as `make run` draws it. The run deck has changed since only in its truncation tolerance during the search and in where the controller's 0.3 ns delay sits (design notes, 4.1 and 4.2), and the figures of that run and of the latest differ by under 0.001 LSB, 0.001 % of full scale and 0.02 ns.
+The plot below is from the run bench at tt_1v80_27C in the CI run of commit 8cc4313, drawn by doc/plot_ramp.py through `make figures`.
 
 ![Range search and one pass](doc/ramp_run.png)
 
@@ -93,12 +95,12 @@ Calibration is the range search that starts every test, and needs no host action
 3. Wait for trim_valid, 37 cycles after start. trim_code then holds the code reached, and range_fault tells the host that no code could be trusted (the search ended at code 0, or no code reached the threshold).
 4. Convert at every rising edge of clk that follows a cycle with sample high, until done.
 
-The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % above the ADC's range, less the comparator's offset, plus at most one trim step (1.4 % to 2.0 % of full scale). The table below gives the trim code reached with nominal devices. The corner codes come from the run bench in the CI run, and the crossing codes from the bias bench (`make crossings`, extracted array as drawn before the switch driver was resized), as the next whole code above the threshold. The bias and the cells' current devices are unchanged since those crossing runs.
+The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % above the ADC's range, less the comparator's threshold error, plus at most one trim step (1.4 % to 2.0 % of full scale). Each decision of the search follows the ring reset from the previous decision's all-on level, which swings both outputs by about half the full scale 75 ns before the comparator's top plates are released. A wide equalize switch between the top plates lets that swing settle before the release (design notes, 3.6). The table below gives the trim code reached with nominal devices. The corner codes come from the run bench in the CI run of commit 8cc4313, and the crossing codes from the bias bench (`make crossings`, extracted array as drawn before the switch driver was resized), as the next whole code above the threshold. The bias and the cells' current devices are unchanged since those crossing runs, and the comparator's threshold error at the crossings is within 1.41 mV with the final block (design notes, section 6), well under the full scale of a trim step.
 
 | Condition | Code reached | Source |
 |---|---|---|
 | tt_1v80_27C | 13 | run bench, CI run |
-| ss_1v62_m40C (passives high) | 9 | run bench, CI run |
+| ss_1v62_m40C (passives high) | 8 | run bench, CI run |
 | ff_1v98_85C (passives low) | 20 | run bench, CI run |
 | ss, 1.62 V, -40 C, passives low | 26 | bias bench |
 | ss, 1.62 V, 85 C, passives low | 22 | bias bench |
@@ -108,9 +110,9 @@ The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % a
 | sf, 1.62 V, -40 C | 15 | bias bench |
 | fs, 1.62 V, -40 C | 15 | bias bench |
 
-The trim leaves at least 6.6 % of IREF headroom at either end at every corner and crossing (bias bench with the extracted array, in the CI run and in the runs of `make crossings`). Over 8 mismatch samples at tt_1v80_27C the search lands between +2.98 % and +5.07 % (trim bench, CI run, extracted array), and the trim headroom is at least 21.4 % at the top and 23.7 % at the bottom (bias bench, CI run, extracted array).
+The trim leaves at least 6.6 % of IREF headroom at either end at every corner and crossing (bias bench with the extracted array, in the CI run and in the runs of `make crossings`). Over 8 mismatch samples at tt_1v80_27C the search lands between +3.01 % and +5.10 % (trim bench, the CI run of commit 8cc4313, extracted array), and the trim headroom is at least 21.4 % at the top and 23.7 % at the bottom (bias bench, CI run, extracted array).
 
-The comparator is not trimmed. Its threshold error referred to full scale, taken in the search's own sequence after every preceding all-on level the search can present, is within +-0.79 mV over the corners and crossings with nominal devices, and its offset sigma over 16 samples at tt_1v80_27C is 1.95 mV (comparator bench, `signoff sim`, schematic, design notes 3.6). Over 8 mismatch samples at ss_1v62_m40C the search lands between +3.39 % and +4.86 % (`make trim-ss`, trim bench, extracted array).
+The comparator is not trimmed. Its threshold error referred to full scale, taken in the search's own sequence from rest and after the lowest and highest preceding all-on level that the search can present, is -0.47 mV, -1.41 mV and -0.47 mV at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C with REFN = 0 V, and within 1.41 mV at every corner and crossing with nominal devices. Its offset sigma over 16 samples at tt_1v80_27C is 1.88 mV (comparator bench, the CI run of commit 8cc4313 and `make crossings`, schematic). Over 8 mismatch samples at ss_1v62_m40C, where the landing has the least room, the search lands between +3.39 % and +4.87 % (`make trim-ss`, trim bench, extracted array, design notes 3.7).
 
 ## 5 Layout and area
 
@@ -171,15 +173,15 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ## 8 Code-density test on the model
 
-The model bench proves the IP's main figure. For each of 40 mismatch samples at tt_1v80_27C it characterises the extracted array, bias and loads by operating points (benches/ramp_cells.py): every unit and fraction cell's current with both outputs held at VDD - 0.27 V, the trim law from code 0 and each trim bit alone, the cells' output conductance, and both loads. model/ramp_model.sv takes these as its parameters, and the controller runs a full test on it in Icarus (benches/model_test.sv). The host is model/host_adc.py: 100 resistor-string flash ADCs of 8 bits, each with 2 % resistor and 0.2 LSB comparator-offset sigma from a fixed seed, whose end-point code-density histograms of the 33,280 levels give the INL of every code, compared with each ADC's own INL from its thresholds.
+The model bench proves the IP's main figure. For each of 40 mismatch samples at tt_1v80_27C it characterises the extracted array, bias and loads by operating points (benches/ramp_cells.py): every unit and fraction cell's current with both outputs held at VDD - 0.27 V and IREF fed from VDD as in the whole-circuit benches, the trim law from code 0 and each trim bit alone, the cells' output conductance, and both loads. model/ramp_model.sv takes these as its parameters, and the controller runs a full test on it in Icarus (benches/model_test.sv). The host is model/host_adc.py: 100 resistor-string flash ADCs of 8 bits, each with 2 % resistor and 0.2 LSB comparator-offset sigma from a fixed seed, whose end-point code-density histograms of the 33,280 levels give the INL of every code, compared with each ADC's own INL from its thresholds.
 
-The results are in the table below (CI run).
+The results are in the table below (the CI run of commit 8cc4313).
 
 | Figure | Result | Limit |
 |---|---|---|
-| Largest INL_k estimate error over the 40 samples | 0.149 to 0.439 ADC LSB | at most 1.0 (stretch 0.5) |
-| The same with nominal devices | 0.728 ADC LSB | at most 1.0 |
-| The same from index point 0 alone | 1.15 to 2.49 ADC LSB | printed |
+| Largest INL_k estimate error over the 40 samples | 0.173 to 0.429 ADC LSB | at most 1.0 (stretch 0.5) |
+| The same with nominal devices | 0.756 ADC LSB | at most 1.0 |
+| The same from index point 0 alone | 1.15 to 2.34 ADC LSB | printed |
 | Averaged-output deviation at p = 16, s = 2, over its closed-form sigma | sigma 0.974 over the 40 samples | 0.7 to 1.3 |
 | Unit current sigma | 3.24 % to 4.76 % | printed |
 
@@ -187,29 +189,40 @@ A single index point leaves each code with about two levels and keeps the cells'
 
 ![INL estimate error](doc/ramp_model_inl.png)
 
-The agree bench compares the model with the running circuit (design notes, 7.4 to 7.10). It runs the whole circuit through reset, the search and one pass at index 17 and F = 2, and the model through the same controller at the circuit's delivered code, with parameters characterised at the same corner: the cells, the settling of the loaded outputs with the comparator connected and disconnected, and the comparator's threshold error in the search sequence (benches/ramp_settle.py). In runs of `signoff sim` at commit 939425b, every sampled level agreed within 0.0111 LSB, 0.0197 LSB and 0.0142 LSB at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C against the 0.1 LSB of model_agreement, and both searches delivered codes 13, 9 and 20 with the same decision at every strobe (row model_code_agreement). The bench took 5.0 to 5.4 CPU minutes a corner. In the CI run of commit 31711c2 the earlier bench, which compared the model with operating points of the array, gave 0.0064 to 0.0091 LSB.
+The agree bench compares the model with the running circuit (design notes, 7.4 to 7.10). It runs the whole circuit through reset, the search and one pass at index 17 and F = 2, and the model through the same controller held at the circuit's delivered code, with parameters characterised at the same corner: the cells, the settling of the loaded outputs with the comparator connected and disconnected, and the comparator's threshold error in the search sequence (benches/ramp_settle.py). The table below gives its figures from CI_RUN.
+
+| Figure | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | Limit |
+|---|---|---|---|---|
+| Trim code, circuit and model | AGREE_CODES |  at most 0 splits beyond the uncertainty |
+| Largest decision-margin difference at the six strobes (mV) | AGREE_MARGINS | printed |
+| Largest level difference over the pass (LSB) | AGREE_ERRORS | at most 0.1 |
+| Level 0 difference (LSB) | AGREE_LEVEL0 | printed |
+
+The model's static operating points alone had sat 0.07 LSB to 0.08 LSB above the running circuit. Most of that was the characterisation's IREF resistor, which was tied to ground while the whole-circuit benches tie it to VDD, and the rest is the settling of each level up to its sampling edge, which the model now gives each level.
 
 ## 9 Verification status
 
-CI runs two configurations, whole. signoff/ramp.toml holds every row of the specification and the project's own rows at tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low), with 8 mismatch samples for the trim and trim-headroom rows, 16 for the comparator offset and 40 for the model. It simulates the extracted array (capacitance only) in every deck and command, and every other block from its schematic. signoff's own table calls these rows schematic, because the configuration is of kind models. signoff/array.toml holds the drawn array alone to DRC, LVS and its end-point INL at the same corners. signoff/pending lists no row of the specification and no part. It holds the project's two unmet aims, the run bench's CPU time and CI's wall time, with their figures, and CI prints it.
+CI runs two configurations, whole. signoff/ramp.toml holds every row of the specification and the project's own rows at tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low), with 8 mismatch samples for the trim and trim-headroom rows, 16 for the comparator offset and 40 for the model. It simulates the extracted array (capacitance only) in every deck and command, and every other block from its schematic. signoff's own table calls these rows schematic, because the configuration is of kind models. signoff/array.toml holds the drawn array alone to DRC, LVS and its end-point INL at the same corners. signoff/pending lists no row of the specification and no part. It holds the project's unmet aims with their figures (PENDING_AIMS), and CI prints it.
 
-Every figure in the table below comes from the CI run of signoff/ramp.toml at commit 31711c2, with the extracted array.
+Every figure in the table below comes from the CI run of commit 8cc4313 (signoff/ramp.toml), with the extracted array.
 
 | Figure | Limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
 |---|---|---|---|---|
-| Smallest step (LSB) | at least 0.9 | 0.958 | 0.940 | 0.933 |
-| Largest step (LSB) | at most 1.1 | 1.012 | 1.014 | 1.012 |
-| Full scale after the search (%) | 1 to 7 | 4.15 | 6.00 | 4.16 |
-| Full scale before the search (%) | printed | 9.48 | 19.44 | -1.98 |
-| Trim code | printed | 13 | 9 | 20 |
+| Smallest step (LSB) | at least 0.9 | 0.961 | 0.941 | 0.973 |
+| Largest step (LSB) | at most 1.1 | 1.012 | 1.014 | 1.011 |
+| Full scale after the search (%) | 1 to 7 | 4.17 | 4.09 | 4.24 |
+| Full scale before the search (%) | printed | 9.48 | 19.44 | -1.97 |
+| Trim code | printed | 13 | 8 | 20 |
 | Cycles to the final code | at most 40 | 37 | 37 | 37 |
-| Supply power (mW) | at most 1.3 at tt | 0.274 | 0.232 | 0.362 |
-| Edge to a tenth of a step (ns) | at most 4.5 | 2.69 | 3.72 | 2.25 |
-| Level movement within 3 ns after sampling (LSB) | at most 0.1 | 0.013 | 0.019 | 0.010 |
-| Settling error (LSB) | at most 0.1 | 0.071 | 0.088 | 0.086 |
+| Supply power (mW) | at most 1.3 at tt | 0.274 | 0.229 | 0.362 |
+| Edge to a tenth of a step (ns) | at most 4.5 | 2.69 | 3.73 | 2.28 |
+| Level movement within 3 ns after sampling (LSB) | at most 0.1 | 0.013 | 0.019 | 0.009 |
+| Settling error (LSB) | at most 0.1 | 0.070 | 0.087 | 0.053 |
+| Level 0 of a pass, 70 ns after the reset (LSB) | at most 0.05 | 0.018 | 0.020 | 0.022 |
 | Common-source dip of a switching unit (mV) | at most 50 | 33.1 | 31.1 | 36.4 |
 | End-point INL (LSB) | at most 0.1 | 0.0048 | 0.0077 | 0.0031 |
-| Model against transistors, one pass (LSB) | at most 0.1 | 0.0078 | 0.0091 | 0.0064 |
+| Model against the running circuit, one pass (LSB) | at most 0.1 | AGREE_TT | AGREE_SS | AGREE_FF |
+| Trim codes of model and circuit that differ beyond the uncertainty | 0 | 0 | 0 | 0 |
 | Output noise, estimate from .noise (uV rms) | printed | 193 | 192 | 195 |
 | Trim headroom, top and bottom (%) | at least 5 | 23.9, 26.8 | 30.3, 16.2 | 15.0, 41.7 |
 | Bias power with IREF (mW) | at most 0.06 at tt | 0.059 | 0.053 | 0.065 |
@@ -217,13 +230,13 @@ Every figure in the table below comes from the CI run of signoff/ramp.toml at co
 | Dead time between PH2 and PH1B (ns) | 0.5 to 1.5 | 0.82 to 0.84 | 1.15 to 1.33 | 0.60 to 0.67 |
 | Hold of q after a reset with the sampling edge (ns) | at least 25 | 26.4 | 27.6 | 26.0 |
 | Ring fill, preset and reset errors | 0 | 0 | 0 | 0 |
-| Comparator threshold error, REFN = 0 V (mV of FS) | +-10 | -0.22 | -0.80 | 0.24 |
-| Comparator threshold error, REFN = 0.3 V (mV of FS) | +-10 | -0.22 | -0.63 | 0.08 |
+| Comparator threshold error in the search sequence, REFN = 0 V (mV of FS) | +-8 | -0.47 | -1.41 | -0.47 |
+| Comparator threshold error in the search sequence, REFN = 0.3 V (mV of FS) | +-8 | -0.47 | -1.09 | -0.46 |
 | Comparator sign at threshold +-20 mV | right | right | right | right |
 
-The four planted faults are caught in the CI run: unit 37 drawn with its steering drains swapped fails array_inl, the 1/2 fraction cell drawn with its drains unconnected fails model_inl_error_nominal, the index point advancing by two fails logic_failures (signoff/ramp.toml), and the missing via on the half fraction cell's output fails LVS (signoff/array.toml).
+The four planted faults are caught in the CI run of commit 8cc4313: unit 37 drawn with its steering drains swapped fails array_inl, the 1/2 fraction cell drawn with its drains unconnected fails model_inl_error_nominal, the index point advancing by two fails logic_failures (signoff/ramp.toml), and the missing via on the half fraction cell's output fails LVS (signoff/array.toml).
 
-Before the corners were closed, each block's shortest bench was run at seven crossings of the specification's ranges (`make crossings`): ss at 1.62 V and -40 C with low passives, ss at 1.62 V and 85 C with low passives, ff at 1.62 V and 85 C, ff at 1.98 V and -40 C with high passives, ff at 1.98 V and 85 C with high passives, and sf and fs at 1.62 V and -40 C. Every block met its rows there. doc/design_notes.rst, section 6, gives each figure with its run.
+Before the corners were closed, each block's shortest bench was run at seven crossings of the specification's ranges (`make crossings`): ss at 1.62 V and -40 C with low passives, ss at 1.62 V and 85 C with low passives, ff at 1.62 V and 85 C, ff at 1.98 V and -40 C with high passives, ff at 1.98 V and 85 C with high passives, and sf and fs at 1.62 V and -40 C. Every block met its rows there. array_settle, which is not among those benches, was run at the crossing ff, 1.98 V, 85 C with high passives, where the loads' time constant is longest, and read 0.102 LSB against the 0.1 LSB of array_settling, so that crossing stands in signoff/pending. doc/design_notes.rst, section 6, gives each figure with its run.
 
 The CI run of commit a58d220 took 1,939 s of wall time on 8 cores (32.3 minutes) on a fresh clone with an empty HOME, against the 30-minute aim (2,139 s for commit 31711c2 and 2,500 s for commit 9152435). signoff/ramp.toml took 1,614 s in its spec check and 250 s in its faults check, which runs after it, and signoff/array.toml ran beside it. The report gives no time for each bench, so the table below takes each run's wall time from its run folder, on a machine loaded to about 8 on 8 cores. Each ngspice run uses one thread, so its CPU time is at most its wall time, and every bench stays under half of its minutes (run 40, array_settle 30, shift_register 20, model and agree 10, the others 30). The flow runs on two threads: its steps' own logs give 5.7 CPU minutes against its 20. The run bench took 37,010 Newton iterations and 694 CPU seconds at tt_1v80_27C by ngspice's own count in a separate run (design notes, 4.2), above the 10-minute aim and under half of its 40-minute limit. Against the run of 9152435, the search in the run and trim decks runs at the simulator's default truncation tolerance (the pass keeps the tight one that its step delay needs), array_settle places its 10 ps breakpoints in its fast ramp only, and array_inl runs one index point at each trim end.
 
