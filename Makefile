@@ -89,7 +89,7 @@ layout: setup
 RUN_FOLDER := $(BUILD)/signoff/ramp.sim.run/spec/run/$(CORNER)
 
 run: corner setup rtl layout
-	@echo "Whole circuit at $(CORNER): about 10 minutes on a quiet machine."
+	@echo "Whole circuit at $(CORNER): about 7.5 minutes on a quiet machine."
 	signoff sim $(CONFIG) run --corner $(CORNER)
 	mkdir -p $(PLOTS)
 	$(PYTHON) doc/plot_ramp.py $(RUN_FOLDER)/ramp_wave.txt $(PLOTS)/ramp_run_$(CORNER).png $(CORNER)

@@ -662,6 +662,12 @@ run deck read the
 first eight step delays 0.04 ns to 0.21 ns late, so the step delay printed at
 ss errs on the safe side by up to about 0.2 ns.
 
+With the final circuit, the whole of ``make run`` at tt_1v80_27C took 443 s
+of user time and 7.4 minutes of wall time on a quiet machine, in a fresh
+clone of commit f92d029 with an empty HOME (/usr/bin/time), under the
+10-minute aim. An earlier measurement of 597 s at commit 892e0c1 was taken
+while other work shared the machine.
+
 4.3 Inject bus lost in the co-simulation
 ----------------------------------------
 
@@ -678,6 +684,30 @@ below the delivered code when the confirmation fails. The controller now
 ends the search by showing the delivered code all off and all on for two
 cycles each, and the trim figure is read there (trim_valid 37 cycles after
 the reset release).
+
+4.5 CPU time of a full machine
+------------------------------
+
+The CI run of commit db409d3, which gave all 8 cores to each of the two
+configurations, took 302 CPU minutes and 49.1 minutes of wall time. From the
+kernel's process accounting of every ngspice run, array_settle took 13.5 to
+14.5 CPU minutes a corner and the run bench 12.1 to 12.5, where array_settle
+takes 3.3 CPU minutes at tt_1v80_27C when run alone (197 s of user time,
+``signoff sim``, extracted array) and the run bench 3.5 at ff_1v98_85C with
+four other runs beside it (212 s). The large runs slow each other down
+through the memory that they share, so running more of them at once buys
+little time and costs CPU time.
+
+The two configurations now share the cores out (6 for signoff/ramp.toml and 2
+for signoff/array.toml on 8 cores), and agree runs its pass at the default
+truncation tolerance, because only the run bench's step delay needs the
+tight one. The CI run of commit 8cc4313 then took 235 CPU minutes and 42.8
+minutes of wall time, with array_settle at 10.4 to 10.9 CPU minutes a corner.
+Both are still above the aims of 180 CPU minutes and 30 minutes. In both CI
+runs signoff started the benches in the order of the rows that use them,
+locked rows first, whatever their order in the configuration, so agree
+started after the model's 41 runs, 23 and 27 minutes into the run, and its
+whole-circuit run and two characterisations then ended the spec check.
 
 5 Drawn array
 =============

@@ -382,7 +382,10 @@ and its status.
        crossings``); run and trim (REFN = 0 V) benches at ss_1v62_m40C;
        ``make trim-ss``
      - Fixed: within 1.41 mV at every corner and crossing (design notes,
-       3.6, 3.8 and 6); CI_M1
+       3.6, 3.8 and 6); at ss_1v62_m40C the search delivers code 8 at +4.09 %, the bias
+       bench's threshold being code 7.53, and every corner lands on the next
+       whole code above that threshold (CI run of commit 8cc4313, extracted array); the 8
+       samples of ``make trim-ss`` land at +3.39 % to +4.87 %
    * - M2
      - agree compared operating points with a model made from operating
        points, with the transistor staircase forced to the model's code. The
@@ -397,7 +400,8 @@ and its status.
        whole-circuit decks (design notes, 7.4 to 7.10).
      - agree at every corner (model_agreement and the project's
        model_code_agreement); pytest tests/test_agree.py
-     - Fixed: CI_M2
+     - Fixed: 0.013, 0.018 and 0.015 LSB at tt, ss and ff, codes 13, 8 and
+       20 on both sides, no code split (CI run of commit 8cc4313, extracted array)
    * - M3
      - Level 0 of every pass was read 100 ns after the full-scale fall and was
        still high by 0.04 to 0.07 LSB, so the first step read 0.956, 0.935
@@ -409,7 +413,10 @@ and its status.
        whole circuit's three sequences against a level settled for 2 us.
      - array_settle at every corner (project row level0_settling, at most
        0.05 LSB); run bench at every corner
-     - Fixed: CI_M3
+     - Fixed: level 0 within 0.018, 0.020 and 0.022 LSB at tt, ss and ff, and the
+       smallest step 0.961, 0.941 and 0.973 LSB (CI run of commit 8cc4313, extracted
+       array); the rest of the first step's shortfall is level 1's own
+       settling residue (design notes, 5.7)
    * - M4
      - The dynamic ring had no stated minimum clock. With CLK held low at ff,
        1.98 V, 85 C the first unit past the fill boundary turned on 3.25 us
@@ -449,7 +456,8 @@ and its status.
 
 The amendment of the plan (exact fractions, test modes and figures from the
 circuit in operation) was reviewed by one reviewer who had no part in it.
-Findings 12 and 13 concern the fraction divider, which is not built yet.
+Its findings keep their numbers with an A, and findings A12 and A13 concern
+the fraction divider, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -461,15 +469,18 @@ Findings 12 and 13 concern the fraction divider, which is not built yet.
      - Fix
      - Test or run
      - Status
-   * - 11
+   * - A11
      - agree as planned runs a whole circuit in a bench limited to 10
        minutes, and the CI budget mixed wall and CPU time.
      - Fails model_agreement by time-out
      - agree has the run bench's 40-minute limit, and the CI budget is the
        user time of the whole .ci/run.
      - agree at every corner; the user time of .ci/run
-     - Fixed: CI_A11
-   * - 12
+     - Covered: agree took 11.9 to 12.4 CPU minutes a corner in the CI
+       run of commit 8cc4313, under half of its 40 minutes. The CI run
+       took 235 CPU minutes, above the 180 of the budget (design notes,
+       4.5, and signoff/pending)
+   * - A12
      - The divider's gates on vbc would slow its recovery after a
        full-scale step, and a divider gate at the cascode's voltage would
        raise the block's scale.
@@ -478,14 +489,14 @@ Findings 12 and 13 concern the fraction divider, which is not built yet.
      - array_settle at every corner with the new block; the
        characterisation prints the weights
      - Open: the fraction divider is not built yet
-   * - 13
+   * - A13
      - A one-unit source at four times the unit's area cannot be built from
        the unit's W and L, and other geometries measured 11 % to 15 % off.
      - Misses the fraction budget
      - N exact unit copies with mult feed 16 N divider devices.
      - fraction-weight rows, nominal at every corner and over 40 samples
      - Open: the fraction divider is not built yet
-   * - 14
+   * - A14
      - The search has three spare cycles, so a timing remedy fails
        trim_cycles, and a 10 mV systematic comparator error with the 1.1 %
        root sum of squares reaches 7.2 % at ss.
@@ -496,7 +507,7 @@ Findings 12 and 13 concern the fraction divider, which is not built yet.
        the crossings (``make crossings``)
      - Fixed: within 1.41 mV at every corner and crossing, under the 3 mV
        aim (comparator bench, schematic)
-   * - 15
+   * - A15
      - Comparing trim codes lets a correct model fail model_agreement, and
        the running circuit's levels lag their static values.
      - Fails model_agreement for a reason other than the levels
@@ -507,4 +518,6 @@ Findings 12 and 13 concern the fraction divider, which is not built yet.
        uncertainty from the threshold error at that strobe. The model gives
        each level its first-order settling up to the sampling edge.
      - agree at every corner; pytest tests/test_agree.py
-     - Covered: CI_A15
+     - Covered: the same decision at all six strobes at every corner, margins
+       within 0.53, 0.25 and 0.20 mV of the circuit's at tt, ss and ff
+       (CI run of commit 8cc4313)

@@ -33,8 +33,8 @@ Two commands cover normal work. Both install the Python packages that they use (
 
 | Command | What it does | Time |
 |---|---|---|
-| `make run` | The whole circuit at CORNER (tt_1v80_27C unless given): reset, range search and one pass at index 40 and fraction 5, with the ramp and the host timing plotted into build/plots/ under the corner's name | About 10 minutes at tt_1v80_27C on a quiet machine (597 CPU seconds for the whole of `make run` in a fresh clone of commit 892e0c1, measured with /usr/bin/time) |
-| `make test` | What CI runs: pytest on the measurement, host and make code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole | TEST_TIME |
+| `make run` | The whole circuit at CORNER (tt_1v80_27C unless given): reset, range search and one pass at index 40 and fraction 5, with the ramp and the host timing plotted into build/plots/ under the corner's name | About 7.5 minutes at tt_1v80_27C on a quiet machine (443 CPU seconds and 7.4 minutes of wall time for the whole of `make run` in a fresh clone of commit f92d029 with an empty HOME, measured with /usr/bin/time) |
+| `make test` | What CI runs: pytest on the measurement, host and make code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole | 43 minutes on 8 cores and 235 CPU minutes in a fresh clone with an empty HOME (the CI run of commit 8cc4313, measured with /usr/bin/time) |
 
 `make run` prints a line for each row of the run bench. signoff names every row "met on the schematic", and its last line lists the five blocks that stay schematics, because signoff/ramp.toml is of kind models. The array itself is simulated from its extracted layout (capacitance only) in every deck, and every other block from its schematic with junction areas and estimated wire loads. `make run` uses `signoff sim`, so it also prints "Not a sign-off". A corner that signoff/ramp.limits.toml does not define is refused before the last run's folder is touched.
 
@@ -73,7 +73,7 @@ The table below gives the main figures at tt_1v80_27C. Each comes from the CI ru
 | Largest INL_k estimate error, 40 samples, 100 host ADCs | at most 1.0 ADC LSB (stretch 0.5) | 0.429 ADC LSB | model | model |
 | The same from a single index point | printed | 2.34 ADC LSB | model | model |
 | Averaged-output spread against its closed form, sigma of 40 samples | 0.7 to 1.3 | 0.974 | model | model |
-| Model against the running circuit, every sampled level of one pass | at most 0.1 LSB | AGREE_TT LSB | agree | model and extracted array |
+| Model against the running circuit, every sampled level of one pass | at most 0.1 LSB | 0.013 LSB | agree | model and extracted array |
 | Trim codes of model and circuit that differ beyond the comparator's uncertainty | 0 | 0 | agree | model and extracted array |
 | Controller bench failures and checks | 0 failures, at least 1,000 checks | 0, 143,539 | logic | RTL |
 | Unknown controller outputs after reset | 0 | 0 | logic | RTL |
@@ -163,7 +163,7 @@ From start, two cycles hold all units off at trim code 16. The range search then
 
 The passes follow. Each takes 66 cycles: two with all units off, then one more unit on each cycle from the index point, wrapping past unit 63. sample marks the 65 settled levels, and the level converted after the n-th sample of a pass has n - 1 units on. A new pass's reset and fraction code act only after the host has converted level 64 of the pass before. A full test runs index 0 to 63 for each fraction code 0 to 7, 33,280 levels in 33,828 cycles from start (1.69 ms at 20 MHz).
 
-The diagram below shows the search and the start of the pass from the run bench at tt_1v80_27C in the CI run of commit 9152435 (extracted array), drawn by doc/plot_timing.py.
+The diagram below shows the search and the start of the pass from the run bench at tt_1v80_27C in the CI run of commit 8cc4313 (extracted array), drawn by doc/plot_timing.py through `make figures`.
 
 ![Search and one pass](doc/ramp_timing.png)
 
@@ -189,20 +189,21 @@ A single index point leaves each code with about two levels and keeps the cells'
 
 ![INL estimate error](doc/ramp_model_inl.png)
 
-The agree bench compares the model with the running circuit (design notes, 7.4 to 7.10). It runs the whole circuit through reset, the search and one pass at index 17 and F = 2, and the model through the same controller held at the circuit's delivered code, with parameters characterised at the same corner: the cells, the settling of the loaded outputs with the comparator connected and disconnected, and the comparator's threshold error in the search sequence (benches/ramp_settle.py). The table below gives its figures from CI_RUN.
+The agree bench compares the model with the running circuit (design notes, 7.4 to 7.10). It runs the whole circuit through reset, the search and one pass at index 17 and F = 2, and the model through the same controller held at the circuit's delivered code, with parameters characterised at the same corner: the cells, the settling of the loaded outputs with the comparator connected and disconnected, and the comparator's threshold error in the search sequence (benches/ramp_settle.py). The table below gives its figures from the CI run of commit 8cc4313.
 
 | Figure | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | Limit |
 |---|---|---|---|---|
-| Trim code, circuit and model | AGREE_CODES |  at most 0 splits beyond the uncertainty |
-| Largest decision-margin difference at the six strobes (mV) | AGREE_MARGINS | printed |
-| Largest level difference over the pass (LSB) | AGREE_ERRORS | at most 0.1 |
-| Level 0 difference (LSB) | AGREE_LEVEL0 | printed |
+| Trim code of the circuit | 13 | 8 | 20 | printed |
+| Trim code of the model | 13 | 8 | 20 | no split beyond the comparator's uncertainty |
+| Largest difference of the decision margins at the six strobes (mV) | 0.53 | 0.25 | 0.20 | printed |
+| Largest level difference over the pass (LSB) | 0.013 | 0.018 | 0.015 | at most 0.1 |
+| Level 0 difference, model less circuit (LSB) | -0.003 | -0.000 | -0.015 | printed |
 
 The model's static operating points alone had sat 0.07 LSB to 0.08 LSB above the running circuit. Most of that was the characterisation's IREF resistor, which was tied to ground while the whole-circuit benches tie it to VDD, and the rest is the settling of each level up to its sampling edge, which the model now gives each level.
 
 ## 9 Verification status
 
-CI runs two configurations, whole. signoff/ramp.toml holds every row of the specification and the project's own rows at tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low), with 8 mismatch samples for the trim and trim-headroom rows, 16 for the comparator offset and 40 for the model. It simulates the extracted array (capacitance only) in every deck and command, and every other block from its schematic. signoff's own table calls these rows schematic, because the configuration is of kind models. signoff/array.toml holds the drawn array alone to DRC, LVS and its end-point INL at the same corners. signoff/pending lists no row of the specification and no part. It holds the project's unmet aims with their figures (PENDING_AIMS), and CI prints it.
+CI runs two configurations, whole. signoff/ramp.toml holds every row of the specification and the project's own rows at tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low), with 8 mismatch samples for the trim and trim-headroom rows, 16 for the comparator offset and 40 for the model. It simulates the extracted array (capacitance only) in every deck and command, and every other block from its schematic. signoff's own table calls these rows schematic, because the configuration is of kind models. signoff/array.toml holds the drawn array alone to DRC, LVS and its end-point INL at the same corners. signoff/pending lists no row of the specification and no part. It holds the project's unmet aims with their figures (CI time and CPU time, and array_settling at one crossing), and CI prints it.
 
 Every figure in the table below comes from the CI run of commit 8cc4313 (signoff/ramp.toml), with the extracted array.
 
@@ -221,7 +222,7 @@ Every figure in the table below comes from the CI run of commit 8cc4313 (signoff
 | Level 0 of a pass, 70 ns after the reset (LSB) | at most 0.05 | 0.018 | 0.020 | 0.022 |
 | Common-source dip of a switching unit (mV) | at most 50 | 33.1 | 31.1 | 36.4 |
 | End-point INL (LSB) | at most 0.1 | 0.0048 | 0.0077 | 0.0031 |
-| Model against the running circuit, one pass (LSB) | at most 0.1 | AGREE_TT | AGREE_SS | AGREE_FF |
+| Model against the running circuit, one pass (LSB) | at most 0.1 | 0.013 | 0.018 | 0.015 |
 | Trim codes of model and circuit that differ beyond the uncertainty | 0 | 0 | 0 | 0 |
 | Output noise, estimate from .noise (uV rms) | printed | 193 | 192 | 195 |
 | Trim headroom, top and bottom (%) | at least 5 | 23.9, 26.8 | 30.3, 16.2 | 15.0, 41.7 |
@@ -238,23 +239,24 @@ The four planted faults are caught in the CI run of commit 8cc4313: unit 37 draw
 
 Before the corners were closed, each block's shortest bench was run at seven crossings of the specification's ranges (`make crossings`): ss at 1.62 V and -40 C with low passives, ss at 1.62 V and 85 C with low passives, ff at 1.62 V and 85 C, ff at 1.98 V and -40 C with high passives, ff at 1.98 V and 85 C with high passives, and sf and fs at 1.62 V and -40 C. Every block met its rows there. array_settle, which is not among those benches, was run at the crossing ff, 1.98 V, 85 C with high passives, where the loads' time constant is longest, and read 0.102 LSB against the 0.1 LSB of array_settling, so that crossing stands in signoff/pending. doc/design_notes.rst, section 6, gives each figure with its run.
 
-The CI run of commit a58d220 took 1,939 s of wall time on 8 cores (32.3 minutes) on a fresh clone with an empty HOME, against the 30-minute aim (2,139 s for commit 31711c2 and 2,500 s for commit 9152435). signoff/ramp.toml took 1,614 s in its spec check and 250 s in its faults check, which runs after it, and signoff/array.toml ran beside it. The report gives no time for each bench, so the table below takes each run's wall time from its run folder, on a machine loaded to about 8 on 8 cores. Each ngspice run uses one thread, so its CPU time is at most its wall time, and every bench stays under half of its minutes (run 40, array_settle 30, shift_register 20, model and agree 10, the others 30). The flow runs on two threads: its steps' own logs give 5.7 CPU minutes against its 20. The run bench took 37,010 Newton iterations and 694 CPU seconds at tt_1v80_27C by ngspice's own count in a separate run (design notes, 4.2), above the 10-minute aim and under half of its 40-minute limit. Against the run of 9152435, the search in the run and trim decks runs at the simulator's default truncation tolerance (the pass keeps the tight one that its step delay needs), array_settle places its 10 ps breakpoints in its fast ramp only, and array_inl runs one index point at each trim end.
+The CI run of commit 8cc4313 took 2,568 s of wall time on 8 cores (42.8 minutes) and 235 CPU minutes (the user time of the whole .ci/run, /usr/bin/time) in a fresh clone with an empty HOME, against the aims of 30 minutes and 180 CPU minutes. Both aims are missed and stand in signoff/pending. signoff/ramp.toml took 2,273 s in its spec check and 218 s in its faults check, which runs after it, and signoff/array.toml ran beside it with 2 of the 8 cores. The table below gives each bench's CPU time in that run, from the kernel's process accounting of every ngspice process, matched to its run folder by its start and end. Every bench stays under half of its minutes (run and agree 40, array_settle 30, shift_register 20, model 10, the others 30). The flow took 4.9 CPU minutes on two threads against its 20, and the model and logic runs in Icarus 2.7 CPU minutes in all.
 
-| Bench | Runs | Minutes a run | Minutes in all |
+Runs slow each other down when they share the machine. array_settle took 3.3 CPU minutes at tt_1v80_27C when run alone and 10.4 to 10.9 in this CI run, and the run bench 3.5 CPU minutes at ff_1v98_85C with four other runs beside it against 10.7 (design notes, 4.5). The first CI run of this circuit, which gave every core to each configuration, took 302 CPU minutes and 49.1 minutes of wall time.
+
+| Bench | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| run | 3 corners | 12.1 to 13.2 | 38 |
-| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 3.7 to 5.4 | 42 |
-| comparator | 3 corners, 16 samples | 0.8 to 1.1 | 19 |
-| array_settle | 3 corners | 9.5 to 10.1 | 29 |
-| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 1.9 to 3.9 | 24 |
-| shift_register | 3 corners | 4.5 to 4.6 | 14 |
-| bias | 3 corners, 8 samples | 0.4 | 4 |
-| noise | 3 corners | 0.2 | 1 |
-| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.5 to 1.8 | 32 |
-| agree | 3 corners | 1.8 to 2.3 | 6 |
-| logic | 1, and 1 under the fault | 0.1 | 0.2 |
-| flow | 1, on two threads | 4.5 | 5 |
-| Total | | | about 214 |
+| agree | 3 corners | 11.9 to 12.4 | 36.1 |
+| run | 3 corners | 10.7 to 10.9 | 32.5 |
+| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 3.2 to 3.9 | 33.0 |
+| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.4 to 1.9 | 32.4 |
+| array_settle | 3 corners | 10.4 to 10.9 | 31.8 |
+| comparator | 3 corners, 16 samples | 0.8 to 1.3 | 21.1 |
+| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 1.7 to 2.7 | 20.0 |
+| shift_register | 3 corners | 4.8 to 5.0 | 14.6 |
+| bias | 3 corners, 8 samples | 0.3 to 0.6 | 3.5 |
+| noise | 3 corners | 0.1 to 0.2 | 0.5 |
+| flow | 1, on two threads | 4.9 | 4.9 |
+| Total of ngspice and the flow | | | 230.4 |
 
 ## 10 Files
 
