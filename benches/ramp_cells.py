@@ -45,17 +45,16 @@ class CharacterisationError(Exception):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+def deck_head(title, header, netlist, vdd):
+    """Title, the netlist, the supply and IREF as the whole-circuit decks feed it."""
+    return [title, f".include {header}", f".include {netlist}", "",
+            "* supplies", f"vdd    vdd   0     {vdd}", *REFERENCE_LINES, ""]
+
+
 def deck(header, netlist, vdd, trim_code):
     v_char = vdd - CHARACTERISATION_DROP
-    lines = [
-        "ramp cells: per-cell currents, trim law, output conductance, loads",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* supplies",
-        f"vdd    vdd   0     {vdd}",
-        *REFERENCE_LINES,
-        "",
+    lines = deck_head("ramp cells: per-cell currents, trim law, output conductance, loads",
+                      header, netlist, vdd) + [
         "* trim code, then code 0 and each bit alone from the selector",
         f"vtrim  tsel  0     {TRIM_BITS + 1}",
     ]

@@ -149,17 +149,8 @@ def settle_deck(header, netlist, vdd, trim_code, fraction, first_cell):
             rise - 40e-9, fall - 40e-9, again - 40e-9]
     control = [start + CONTROL_DELAY + PERIOD * cycles for cycles in (0, 2, 5, 7)]
     strobes = [start + CONTROL_DELAY + PERIOD * cycles for cycles in (4, 5, 9, 10)]
-    lines = [
-        "ramp settle: unit step and full-scale fall of the loaded outputs",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* supplies",
-        f"vdd    vdd   0     {vdd}",
-        *ramp_cells.REFERENCE_LINES,
-        "",
-        "* trim and fraction codes",
-    ]
+    lines = ramp_cells.deck_head("ramp settle: unit step and full-scale fall of the loaded outputs",
+                                 header, netlist, vdd) + ["* trim and fraction codes"]
     for bit in range(5):
         lines.append(f"rt{bit}    t{bit}    {'vdd' if trim_code >> bit & 1 else '0'}   1k")
     for bit in range(3):

@@ -323,29 +323,26 @@ module ramp_model (
     end
 
     // A step moves the target, and the output keeps its value at that instant
-    always @(vp_late) begin : step_p
+    task automatic step(inout real fast, inout real slow, inout real target, inout real since,
+                        inout bit started, input real value);
         real now, age;
         now = $realtime;
-        age = now - since_p;
+        age = now - since;
         if (tau_now <= 0.0) tau_now = fast_tau();
-        fast_p = started_p ? decay(fast_p, tau_now, age) - (1.0 - slow_share) * (vp_late - target_p) : 0.0;
-        slow_p = started_p ? decay(slow_p, tau_slow, age) - slow_share * (vp_late - target_p) : 0.0;
-        target_p  = vp_late;
-        since_p   = now;
-        started_p = 1'b1;
+        fast    = started ? decay(fast, tau_now, age) - (1.0 - slow_share) * (value - target) : 0.0;
+        slow    = started ? decay(slow, tau_slow, age) - slow_share * (value - target) : 0.0;
+        target  = value;
+        since   = now;
+        started = 1'b1;
+    endtask
+
+    always @(vp_late) begin
+        step(fast_p, slow_p, target_p, since_p, started_p, vp_late);
         refresh();
     end
 
-    always @(vn_late) begin : step_n
-        real now, age;
-        now = $realtime;
-        age = now - since_n;
-        if (tau_now <= 0.0) tau_now = fast_tau();
-        fast_n = started_n ? decay(fast_n, tau_now, age) - (1.0 - slow_share) * (vn_late - target_n) : 0.0;
-        slow_n = started_n ? decay(slow_n, tau_slow, age) - slow_share * (vn_late - target_n) : 0.0;
-        target_n  = vn_late;
-        since_n   = now;
-        started_n = 1'b1;
+    always @(vn_late) begin
+        step(fast_n, slow_n, target_n, since_n, started_n, vn_late);
         refresh();
     end
 
