@@ -907,7 +907,7 @@ ss_1v62_m40C and ff_1v98_85C, and array_settling 0.070 LSB, 0.087 LSB and
 leaves out the fraction code's change one cycle after the first pass's reset.
 
 The run bench at ff_1v98_85C (``signoff sim``, extracted array) gave a
-smallest step of 0.933 LSB, as in the CI run. A copy of it with the
+smallest step of 0.933 LSB, as in the CI run of commit 31711c2. A copy of it with the
 standard-Vt signal switches gave 0.975 LSB, with level 0 0.047 LSB lower,
 and moved the largest step from 1.012 LSB to 1.011 LSB, the landing from
 +4.16 % to +4.27 % and the step delay from 2.25 ns to 2.28 ns, at the same
@@ -1124,7 +1124,7 @@ LSB to 0.43 ADC LSB (model bench, ``signoff sim``). The cells are kept as they
 are, and the row model_inl_error_nominal holds the nominal figure under
 1.0 ADC LSB.
 
-The worst sample of the CI run (0.439 ADC LSB, sample 33) shows where the
+The worst sample of the CI run of commit 31711c2 (0.439 ADC LSB, sample 33, model) shows where the
 error comes from. The levels are uniform over the range to within 1 % in
 bins of 13 codes, but codes 1 and 254 received only 0.66 and 0.50 of the mean
 density, because near the ends of the ramp the index points barely dither the

@@ -8,8 +8,8 @@ orogen-ramp design review
 The plan was reviewed before design work by reviewers who had no part in it, and
 again later from the plan and the specification alone. Each finding below gives
 the failing case, its severity, the fix, the test or run that covers it and its
-status. Figures come from the last CI run of the configuration
-signoff/ramp.toml, which simulates the extracted array and every other block
+status. Figures come from the CI run of commit 8cc4313 (configuration
+signoff/ramp.toml), which simulates the extracted array and every other block
 from its schematic, unless they name another run.
 
 .. list-table::
@@ -40,7 +40,7 @@ from its schematic, unless they name another run.
      - run bench, one pass at index 40 and F = 5, every corner; logic bench
        around the model in every mode (full test, one index, one pass,
        range only)
-     - Covered: steps 0.933 to 1.014 LSB over the corners; no logic failure
+     - Covered: steps 0.941 to 1.014 LSB over the corners; no logic failure
        in 143,539 checks (CI run)
    * - 3
      - The trim bench mixed F = 7 and F = 0 levels and read +1.37 % too much.
@@ -50,7 +50,7 @@ from its schematic, unless they name another run.
      - trim bench prints level_off_v and level_on_v of the delivered code;
        the run bench prints shown_fs_excess_pct from the same levels beside
        fs_excess_pct from the pass
-     - Covered: +4.19 % shown and +4.15 % from the pass at tt (run bench,
+     - Covered: +4.22 % shown and +4.17 % from the pass at tt (run bench,
        CI run)
    * - 4
      - Half the load mismatch went into the landing when only OUTN was
@@ -58,7 +58,7 @@ from its schematic, unless they name another run.
      - Risks full_scale_trimmed_mismatch
      - The two-state comparison measures FS itself. Loads are 1.41 um wide.
      - full_scale_trimmed_mismatch, 8 samples with load mismatch
-     - Covered: +2.98 % to +5.07 % (CI run)
+     - Covered: +3.01 % to +5.10 % (CI run)
    * - 5
      - The offset budget assumed a front-end gain of 2, and a passive front
        end gives at most 1.31.
@@ -66,7 +66,7 @@ from its schematic, unless they name another run.
      - Offset referred to FS through the real gain (0.63 at tt). The input
        pair was widened to 12/1 um.
      - comparator bench, 16 samples (comparator_offset); trim mismatch row
-     - Covered: sigma 1.67 mV referred to FS (CI run)
+     - Covered: sigma 1.88 mV referred to FS, in the search sequence (CI run)
    * - 6
      - With REFP = REFN the search ended at code 0 and nothing was flagged.
      - Minor
@@ -92,7 +92,7 @@ from its schematic, unless they name another run.
      - Dead time 0.5 to 1.5 ns; step within 4.5 ns at ss.
      - run bench prints step_delay_ns at every corner (row step_delay, edge
        to a tenth of the step)
-     - Covered: 3.72 ns at ss (CI run), read up to about 0.2 ns late
+     - Covered: 3.73 ns at ss (CI run), read up to about 0.2 ns late
        (case R13)
    * - 9
      - The code-16 full scale sat 0.12 % under the threshold at tt and the
@@ -100,7 +100,7 @@ from its schematic, unless they name another run.
      - Minor
      - Unit current 1.69 uA at t = 1.
      - run bench prints trim_code at every corner
-     - Covered: codes 13, 9 and 20 at tt, ss and ff (CI run)
+     - Covered: codes 13, 8 and 20 at tt, ss and ff (CI run)
    * - 10
      - Equation 7 of the DDEM paper, as printed in the copy used here, does not
        match the averaged-output spread.
@@ -128,7 +128,7 @@ from its schematic, unless they name another run.
      - Input cmp_enable opens PMOS series switches after the search. The
        array_settle deck holds the comparator in its pass state.
      - array_settle bench with the comparator instance
-     - Fixed: 0.088 LSB at ss and 0.086 LSB at ff (CI run, extracted array)
+     - Fixed: 0.087 LSB at ss and 0.053 LSB at ff (CI run, extracted array)
    * - 13
      - The reference's absolute levels were undefined, and a ground-referred
        1.0 V reference might not be passed at ss, 1.62 V, -40 C.
@@ -139,7 +139,8 @@ from its schematic, unless they name another run.
      - comparator bench at both ends of the range (offset_mv with REFN = 0 V,
        offset_mid_mv with REFN = 0.3 V) at every corner; trim bench with
        REFN = 0 V at ss_1v62_m40C (row full_scale_trimmed_ground_reference)
-     - Fixed: -0.80 mV and -0.63 mV at ss; +6.09 % landing (CI run)
+     - Fixed: -1.41 mV and -1.09 mV at ss in the search sequence; +4.17 %
+       landing (CI run)
    * - 14
      - The fraction code for a new pass changed on the rising edge at which
        the host samples level 64 of the previous pass, with the same hazard
@@ -183,8 +184,8 @@ from its schematic. Other runs are schematic unless they say extracted.
        decision's trial code is printed as confirm_code.
      - pytest test_failed_confirmation_reads_the_delivered_code; trim and run
        benches
-     - Fixed: trim_valid at 37 cycles at every corner; landing +2.98 % to
-       +5.07 % over 8 samples (trim bench, CI run, extracted array)
+     - Fixed: trim_valid at 37 cycles at every corner; landing +3.01 % to
+       +5.10 % over 8 samples (trim bench, CI run, extracted array)
    * - R2
      - Devices copied with m in ramp_bias got one mismatch draw with a single
        device's sigma, so the untrimmed full scale spread from -9 % to +31 %
@@ -207,9 +208,11 @@ from its schematic. Other runs are schematic unless they say extracted.
        control no longer chases the charge of femtofarad nodes at every clock
        edge.
      - CPU time of each run (ngspice's own count at tt_1v80_27C); README
-       section 8 for the CI run
-     - Improved, 10-minute aim not met: 37,010 Newton iterations and 694
-       CPU seconds (11.6 minutes) at tt_1v80_27C, under half of the 40-minute
+       section 9 for the CI run
+     - Fixed: the whole of ``make run`` at tt_1v80_27C took 443 CPU seconds
+       on a quiet machine in a fresh clone of commit f92d029 (design notes,
+       4.2). Before, ngspice's own count gave 37,010 Newton iterations and 694
+       CPU seconds (11.6 minutes) at tt_1v80_27C on a shared machine, under half of the 40-minute
        limit, against 85,597 and 1,630 before (extracted array). Reset and the
        search now run at trtol 7 and the pass at trtol 1, which the step delay
        needs (design notes, 4.2). Every figure moved by less than 0.001 LSB.
@@ -259,7 +262,7 @@ from its schematic. Other runs are schematic unless they say extracted.
      - array_settle and array_inl take the trim code as a parameter and run
        at codes 0 and 31, printing the worse end as the row's figure.
      - array_settle and array_inl at every corner
-     - Fixed: array_settle 0.071 LSB to 0.088 LSB and array_inl 0.0031 LSB
+     - Fixed: array_settle 0.053 LSB to 0.087 LSB and array_inl 0.0031 LSB
        to 0.0077 LSB, worse end, every corner (CI run, extracted array)
    * - R8
      - The dead time was measured between ph1 and ph2 only, while ph1b and

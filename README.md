@@ -1,6 +1,6 @@
 # orogen-ramp
 
-orogen-ramp is a self-ranging stimulus DAC on SKY130 for the code-density linearity test of a host chip's 8-bit ADC. Sixty-four unit current cells of about 1.7 uA are steered into two 5 kOhm res_high_po loads, so the differential output spans about 1.09 V before the search and about 1.04 V after it (bias and run benches at tt_1v80_27C in the CI run, extracted array). A dynamic shift-register ring turns the cells on one a cycle from a chosen index point, and over 64 passes from 64 index points (cyclic deterministic dynamic element matching) every cell is used equally often, so the averaged ramp is linear whatever the cell mismatch. Three fraction cells of 1/8, 1/4 and 1/2 unit offset each pass, so the levels of a full test fall about half an ADC LSB apart. At power-up the controller trims the bias until the full scale is just above the ADC's input range, measured by a switched-capacitor StrongARM comparator against the host's own reference.
+orogen-ramp is a self-ranging stimulus DAC on SKY130 for the code-density linearity test of a host chip's 8-bit ADC. Sixty-four unit current cells of about 1.7 uA are steered into two 5 kOhm res_high_po loads, so the differential output spans about 1.09 V before the search and about 1.04 V after it (bias and run benches at tt_1v80_27C in the CI run of commit 8cc4313, extracted array). A dynamic shift-register ring turns the cells on one a cycle from a chosen index point, and over 64 passes from 64 index points (cyclic deterministic dynamic element matching) every cell is used equally often, so the averaged ramp is linear whatever the cell mismatch. Three fraction cells of 1/8, 1/4 and 1/2 unit offset each pass, so the levels of a full test fall about half an ADC LSB apart. At power-up the controller trims the bias until the full scale is just above the ADC's input range, measured by a switched-capacitor StrongARM comparator against the host's own reference.
 
 With unit currents from 40 mismatch samples of the extracted array, a real-number model of the IP driven by the same controller estimates the INL of every code of 100 model flash ADCs within 0.429 ADC LSB (the CI run of commit 8cc4313).
 
@@ -110,7 +110,7 @@ The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % a
 | sf, 1.62 V, -40 C | 15 | bias bench |
 | fs, 1.62 V, -40 C | 15 | bias bench |
 
-The trim leaves at least 6.6 % of IREF headroom at either end at every corner and crossing (bias bench with the extracted array, in the CI run and in the runs of `make crossings`). Over 8 mismatch samples at tt_1v80_27C the search lands between +3.01 % and +5.10 % (trim bench, the CI run of commit 8cc4313, extracted array), and the trim headroom is at least 21.4 % at the top and 23.7 % at the bottom (bias bench, CI run, extracted array).
+The trim leaves at least 6.6 % of IREF headroom at either end at every corner and crossing (bias bench with the extracted array, in the CI run of commit 8cc4313 and in the runs of `make crossings`). Over 8 mismatch samples at tt_1v80_27C the search lands between +3.01 % and +5.10 % (trim bench, the CI run of commit 8cc4313, extracted array), and the trim headroom is at least 21.4 % at the top and 23.7 % at the bottom (bias bench, CI run of commit 8cc4313, extracted array).
 
 The comparator is not trimmed. Its threshold error referred to full scale, taken in the search's own sequence from rest and after the lowest and highest preceding all-on level that the search can present, is -0.47 mV, -1.41 mV and -0.47 mV at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C with REFN = 0 V, and within 1.41 mV at every corner and crossing with nominal devices. Its offset sigma over 16 samples at tt_1v80_27C is 1.88 mV (comparator bench, the CI run of commit 8cc4313 and `make crossings`, schematic). Over 8 mismatch samples at ss_1v62_m40C, where the landing has the least room, the search lands between +3.39 % and +4.87 % (`make trim-ss`, trim bench, extracted array, design notes 3.7).
 
@@ -118,7 +118,7 @@ The comparator is not trimmed. Its threshold error referred to full scale, taken
 
 The unit array is drawn by layout/ramp_array.py with gdstk and built by `make layout`. Sixty-four units sit on a 10.92 um by 8.24 um pitch inside a ring of 36 dummies, with the three fraction cells in a row below. The order that maps ring position to array site is chosen from the largest end-point INL over all 64 rotations of the cyclic sequence under a gradient of 1 LSB a pitch in x and in y. The order drawn gives 4.50 LSB, against 64.00 LSB for row-major and for snake order, whose gradients turn periodic along the sequence. vbn and vbc run between grounded met1 shields under a grounded met2 plate, each unit's driver, switches and common source lie under a met2 plate tied to VDD, and every on input has its own met3 track to the edge.
 
-The drawn array covers 10,666 um2. It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (signoff/array.toml, CI run). The loads, the bias, the ring, the clock and the comparator are not drawn yet. Their area is estimated at about 6,000 um2, by counting their devices at the drawn array's density of about 4.6 um2 a device and adding the comparator's six MIM plates (about 620 um2), so the IP should fit in about 17,000 um2 once drawn. This is a hand estimate, not a drawing. The VSS drop along the array's rails is estimated by hand at about 0.1 mV at 137 uA (met1 at 0.125 Ohm a square, rails only), under the 0.3 mV that the linearity budget allows.
+The drawn array covers 10,666 um2. It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (signoff/array.toml, CI run of commit 8cc4313). The loads, the bias, the ring, the clock and the comparator are not drawn yet. Their area is estimated at about 6,000 um2, by counting their devices at the drawn array's density of about 4.6 um2 a device and adding the comparator's six MIM plates (about 620 um2), so the IP should fit in about 17,000 um2 once drawn. This is a hand estimate, not a drawing. The VSS drop along the array's rails is estimated by hand at about 0.1 mV at 137 uA (met1 at 0.125 Ohm a square, rails only), under the 0.3 mV that the linearity budget allows.
 
 ![Drawn array](doc/ramp_array.png)
 
@@ -141,9 +141,9 @@ The analog core, ramp_top, has the ports below. Its control inputs come from the
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
-| IREF | input | Reference current sunk by the IP, 10 uA; the node sits at 0.78 V to 0.91 V over the three corners (bias bench, CI run, extracted array) |
+| IREF | input | Reference current sunk by the IP, 10 uA; the node sits at 0.78 V to 0.91 V over the three corners (bias bench, CI run of commit 8cc4313, extracted array) |
 | REFP, REFN | input | Host ADC reference, V(REFP) - V(REFN) = 1.0 V, V(REFN) from 0 V to 0.3 V, rising with or after VDD |
-| OUTP, OUTN | output | Differential stimulus, 1 pF each, common mode 1.54 V at tt_1v80_27C (run bench, CI run, extracted array) |
+| OUTP, OUTN | output | Differential stimulus, 1 pF each, common mode 1.54 V at tt_1v80_27C (run bench, CI run of commit 8cc4313, extracted array) |
 | CLK | input | 20 MHz clock |
 | sr_reset, sr_preset | input | All units off, all units on |
 | sr_inject[63:0] | input | One-hot index point, held for the whole pass |
@@ -169,7 +169,7 @@ The diagram below shows the search and the start of the pass from the run bench 
 
 ## 7 Output noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate from .noise of one held level (array at count 32, trim code 16, 1 pF loads), integrated from 100 Hz to 10 GHz (noise bench). It is 193 uV rms differential at tt_1v80_27C, 192 uV at ss_1v62_m40C and 195 uV at ff_1v98_85C (CI run, extracted array), against an ADC LSB of 3.91 mV. The density at 1 MHz is 39.6 nV/sqrt(Hz) at tt_1v80_27C.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate from .noise of one held level (array at count 32, trim code 16, 1 pF loads), integrated from 100 Hz to 10 GHz (noise bench). It is 193 uV rms differential at tt_1v80_27C, 192 uV at ss_1v62_m40C and 195 uV at ff_1v98_85C (CI run of commit 8cc4313, extracted array), against an ADC LSB of 3.91 mV. The density at 1 MHz is 39.6 nV/sqrt(Hz) at tt_1v80_27C.
 
 ## 8 Code-density test on the model
 
@@ -241,7 +241,7 @@ Before the corners were closed, each block's shortest bench was run at seven cro
 
 The CI run of commit 8cc4313 took 2,568 s of wall time on 8 cores (42.8 minutes) and 235 CPU minutes (the user time of the whole .ci/run, /usr/bin/time) in a fresh clone with an empty HOME, against the aims of 30 minutes and 180 CPU minutes. Both aims are missed and stand in signoff/pending. signoff/ramp.toml took 2,273 s in its spec check and 218 s in its faults check, which runs after it, and signoff/array.toml ran beside it with 2 of the 8 cores. The table below gives each bench's CPU time in that run, from the kernel's process accounting of every ngspice process, matched to its run folder by its start and end. Every bench stays under half of its minutes (run and agree 40, array_settle 30, shift_register 20, model 10, the others 30). The flow took 4.9 CPU minutes on two threads against its 20, and the model and logic runs in Icarus 2.7 CPU minutes in all.
 
-Runs slow each other down when they share the machine. array_settle took 3.3 CPU minutes at tt_1v80_27C when run alone and 10.4 to 10.9 in this CI run, and the run bench 3.5 CPU minutes at ff_1v98_85C with four other runs beside it against 10.7 (design notes, 4.5). The first CI run of this circuit, which gave every core to each configuration, took 302 CPU minutes and 49.1 minutes of wall time.
+Runs slow each other down when they share the machine. array_settle took 3.3 CPU minutes at tt_1v80_27C when run alone and 10.4 to 10.9 in this CI run, and the run bench 3.5 CPU minutes at ff_1v98_85C with four other runs beside it against 10.7 (design notes, 4.5). The CI run of commit db409d3, which gave every core to each configuration, took 302 CPU minutes and 49.1 minutes of wall time.
 
 | Bench | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
