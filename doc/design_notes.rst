@@ -1203,8 +1203,9 @@ about 8 nA from the 10 uA, while the whole-circuit decks tie it to VDD, which
 adds about 10 nA. The characterisation now feeds IREF as the whole-circuit
 decks do, and the full scales agree within 0.017 % at the three corners
 (agree bench, ``signoff sim``, extracted array). The 0.061 LSB comes from
-agree's decks run outside signoff on the bench's header and netlist. The block benches array_inl, array_settle, bias and noise
-still tie the resistor to ground.
+agree's decks run outside signoff on the bench's header and netlist. The
+block benches array_inl, array_settle, bias and noise still tie the resistor
+to ground, which stands in signoff/pending.
 
 7.6 Sampled levels behind their static values
 ---------------------------------------------
