@@ -708,6 +708,10 @@ runs signoff started the benches in the order of the rows that use them,
 locked rows first, whatever their order in the configuration, so agree
 started after the model's 41 runs, 23 and 27 minutes into the run, and its
 whole-circuit run and two characterisations then ended the spec check.
+The CI run of commit b6a1e29, with the same circuit and settings, took 187
+CPU minutes and 34.3 minutes on the same machine, with array_settle at 8.3 to
+8.6 CPU minutes a corner, so these times vary by about a quarter with the
+machine's other load.
 
 5 Drawn array
 =============

@@ -479,10 +479,10 @@ the fraction divider, which is not built yet.
      - agree has the run bench's 40-minute limit, and the CI budget is the
        user time of the whole .ci/run.
      - agree at every corner; the user time of .ci/run
-     - Covered: agree took 11.9 to 12.4 CPU minutes a corner in the CI
-       run of commit 8cc4313, under half of its 40 minutes. The CI run
-       took 235 CPU minutes, above the 180 of the budget (design notes,
-       4.5, and signoff/pending)
+     - Covered: agree took 10.4 to 12.4 CPU minutes a corner in the CI
+       runs of commits 8cc4313 and b6a1e29, under half of its 40 minutes.
+       Those CI runs took 235 and 187 CPU minutes, above the 180 of the
+       budget (design notes, 4.5, and signoff/pending)
    * - A12
      - The divider's gates on vbc would slow its recovery after a
        full-scale step, and a divider gate at the cascode's voltage would

@@ -34,7 +34,7 @@ Two commands cover normal work. Both install the Python packages that they use (
 | Command | What it does | Time |
 |---|---|---|
 | `make run` | The whole circuit at CORNER (tt_1v80_27C unless given): reset, range search and one pass at index 40 and fraction 5, with the ramp and the host timing plotted into build/plots/ under the corner's name | About 7.5 minutes at tt_1v80_27C on a quiet machine (443 CPU seconds and 7.4 minutes of wall time for the whole of `make run` in a fresh clone of commit f92d029 with an empty HOME, measured with /usr/bin/time) |
-| `make test` | What CI runs: pytest on the measurement, host and make code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole | 43 minutes on 8 cores and 235 CPU minutes in a fresh clone with an empty HOME (the CI run of commit 8cc4313, measured with /usr/bin/time) |
+| `make test` | What CI runs: pytest on the measurement, host and make code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole | 34 minutes on 8 cores and 187 CPU minutes in a fresh clone with an empty HOME (the CI run of commit b6a1e29, measured with /usr/bin/time) |
 
 `make run` prints a line for each row of the run bench. signoff names every row "met on the schematic", and its last line lists the five blocks that stay schematics, because signoff/ramp.toml is of kind models. The array itself is simulated from its extracted layout (capacitance only) in every deck, and every other block from its schematic with junction areas and estimated wire loads. `make run` uses `signoff sim`, so it also prints "Not a sign-off". A corner that signoff/ramp.limits.toml does not define is refused before the last run's folder is touched.
 
@@ -239,24 +239,24 @@ The four planted faults are caught in the CI run of commit 8cc4313: unit 37 draw
 
 Before the corners were closed, each block's shortest bench was run at seven crossings of the specification's ranges (`make crossings`): ss at 1.62 V and -40 C with low passives, ss at 1.62 V and 85 C with low passives, ff at 1.62 V and 85 C, ff at 1.98 V and -40 C with high passives, ff at 1.98 V and 85 C with high passives, and sf and fs at 1.62 V and -40 C. Every block met its rows there. array_settle, which is not among those benches, was run at the crossing ff, 1.98 V, 85 C with high passives, where the loads' time constant is longest, and read 0.102 LSB against the 0.1 LSB of array_settling, so that crossing stands in signoff/pending. doc/design_notes.rst, section 6, gives each figure with its run.
 
-The CI run of commit 8cc4313 took 2,568 s of wall time on 8 cores (42.8 minutes) and 235 CPU minutes (the user time of the whole .ci/run, /usr/bin/time) in a fresh clone with an empty HOME, against the aims of 30 minutes and 180 CPU minutes. Both aims are missed and stand in signoff/pending. signoff/ramp.toml took 2,273 s in its spec check and 218 s in its faults check, which runs after it, and signoff/array.toml ran beside it with 2 of the 8 cores. The table below gives each bench's CPU time in that run, from the kernel's process accounting of every ngspice process, matched to its run folder by its start and end. Every bench stays under half of its minutes (run and agree 40, array_settle 30, shift_register 20, model 10, the others 30). The flow took 4.9 CPU minutes on two threads against its 20, and the model and logic runs in Icarus 2.7 CPU minutes in all.
+The CI run of commit b6a1e29 took 2,061 s of wall time on 8 cores (34.3 minutes) and 187 CPU minutes (the user time of the whole .ci/run, /usr/bin/time) in a fresh clone with an empty HOME, against the aims of 30 minutes and 180 CPU minutes. Both aims are missed and stand in signoff/pending. The circuit and every figure above are the same as in the CI run of commit 8cc4313, which took 42.8 minutes and 235 CPU minutes on the same machine under other load, so these times vary by about a quarter from run to run. signoff/ramp.toml took 1,811 s in its spec check and 198 s in its faults check, which runs after it, and signoff/array.toml ran beside it with 2 of the 8 cores. The table below gives each bench's CPU time in the run of b6a1e29, from the kernel's process accounting of every ngspice process, matched to its run folder by its start and end. Every bench stays under half of its minutes (run and agree 40, array_settle 30, shift_register 20, model 10, the others 30). The flow took 4.2 CPU minutes on two threads against its 20, and the model and logic runs in Icarus 2.2 CPU minutes in all.
 
-Runs slow each other down when they share the machine. array_settle took 3.3 CPU minutes at tt_1v80_27C when run alone and 10.4 to 10.9 in this CI run, and the run bench 3.5 CPU minutes at ff_1v98_85C with four other runs beside it against 10.7 (design notes, 4.5). The CI run of commit db409d3, which gave every core to each configuration, took 302 CPU minutes and 49.1 minutes of wall time.
+Runs slow each other down when they share the machine. array_settle took 3.3 CPU minutes at tt_1v80_27C when run alone and 8.3 to 8.6 in this CI run (design notes, 4.5). The CI run of commit db409d3, which gave every core to each configuration, took 302 CPU minutes and 49.1 minutes of wall time.
 
 | Bench | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| agree | 3 corners | 11.9 to 12.4 | 36.1 |
-| run | 3 corners | 10.7 to 10.9 | 32.5 |
-| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 3.2 to 3.9 | 33.0 |
-| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.4 to 1.9 | 32.4 |
-| array_settle | 3 corners | 10.4 to 10.9 | 31.8 |
-| comparator | 3 corners, 16 samples | 0.8 to 1.3 | 21.1 |
-| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 1.7 to 2.7 | 20.0 |
-| shift_register | 3 corners | 4.8 to 5.0 | 14.6 |
-| bias | 3 corners, 8 samples | 0.3 to 0.6 | 3.5 |
-| noise | 3 corners | 0.1 to 0.2 | 0.5 |
-| flow | 1, on two threads | 4.9 | 4.9 |
-| Total of ngspice and the flow | | | 230.4 |
+| agree | 3 corners | 10.4 to 10.8 | 31.9 |
+| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.4 to 1.6 | 26.8 |
+| array_settle | 3 corners | 8.3 to 8.6 | 25.3 |
+| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 2.6 to 2.9 | 24.6 |
+| run | 3 corners | 7.8 to 8.3 | 24.0 |
+| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 1.5 to 2.0 | 15.9 |
+| comparator | 3 corners, 16 samples | 0.7 to 0.8 | 14.1 |
+| shift_register | 3 corners | 4.1 to 4.3 | 12.6 |
+| bias | 3 corners, 8 samples | 0.3 to 0.6 | 3.2 |
+| noise | 3 corners | 0.1 | 0.4 |
+| flow | 1, on two threads | 4.2 | 4.2 |
+| Total of ngspice and the flow | | | 183.0 |
 
 ## 10 Files
 
