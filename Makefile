@@ -111,9 +111,10 @@ pytest: setup
 # stop the others. The cores are shared out rather than given whole to each,
 # because the large runs slow each other down through the memory they share.
 # With every core given to each configuration, array_settle took 13.6 CPU
-# minutes at tt_1v80_27C against 3.3 when run alone.
+# minutes at tt_1v80_27C against 3.3 when run alone. The array configuration
+# ends within minutes, so it gets one core and ramp.toml the rest.
 CORES       := $(shell nproc)
-ARRAY_CORES := $(if $(filter 1 2 3 4,$(CORES)),1,2)
+ARRAY_CORES := 1
 RAMP_CORES  := $(shell echo $$(( $(CORES) - $(ARRAY_CORES) > 2 ? $(CORES) - $(ARRAY_CORES) : 2 )))
 
 signoff: rtl layout

@@ -8,6 +8,7 @@ every sampled level and every search decision."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -213,20 +214,25 @@ def model_ramp(directory):
 def main():
     directory, header, netlist, vdd = model.environment()
 
-    # Running circuit
-    waves = run_circuit(directory, header, netlist)
+    # The running circuit and the characterisations that do not need its code
+    # run side by side, one ngspice each, so that agree's wall time is not
+    # their sum.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        running = pool.submit(run_circuit, directory, header, netlist)
+        parameters = ramp_cells.characterise(directory, header, netlist, vdd)
+        comparator = ramp_settle.comparator_error(directory, header, netlist, vdd, VREFN, VREF,
+                                                  parameters["r_p"], parameters["r_n"],
+                                                  THRESHOLD)
+        waves = running.result()
     cycles, circuit_code, fault = ramp_levels.search_result(waves, vdd)
     if fault:
         raise model.ModelError(f"the circuit's search ended in a range fault at code {circuit_code}")
     circuit = circuit_strobes(waves, vdd)
     _, measured = ramp_levels.pass_levels(waves, vdd)
 
-    # Model parameters at this corner, settling at the circuit's code
-    parameters = ramp_cells.characterise(directory, header, netlist, vdd)
+    # Settling at the circuit's code
     settling = ramp_settle.characterise(directory, header, netlist, vdd, circuit_code, FRACTION,
                                         INDEX)
-    comparator = ramp_settle.comparator_error(directory, header, netlist, vdd, VREFN, VREF,
-                                              parameters["r_p"], parameters["r_n"], THRESHOLD)
     parameters.update(settling.parameters())
     parameters["cmp_offset"] = comparator.offset
     parameters["cmp_offset_slope"] = comparator.slope

@@ -55,6 +55,9 @@ cloadn outn  0     1p
 .save v(outp) v(outn) v(iref) v(vddb) i(vddb)
 
 .control
+* One thread a run. With ngspice's default of two, two of six shift-register
+* runs side by side spun and took three times the CPU time of the others.
+set num_threads=1
 set noaskquit
 
 * Keep the 5 ns step limit. At 20 ns, Gear rang for 100 ns after a code step

@@ -118,9 +118,15 @@ def read_columns(path, rows, columns):
 
 
 def run_deck(directory, name, text):
-    """Runs NAME.sp in directory, which must end by echoing NAME_done."""
-    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write(SPICE_INIT)
+    """Runs NAME.sp in directory, which must end by echoing NAME_done.
+
+    Decks may run side by side in one directory, so the shared .spiceinit is
+    written only where it is missing or differs, never under a running deck.
+    """
+    init = os.path.join(directory, ".spiceinit")
+    if not os.path.isfile(init) or open(init).read() != SPICE_INIT:
+        with open(init, "w") as handle:
+            handle.write(SPICE_INIT)
     path = os.path.join(directory, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)

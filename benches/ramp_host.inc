@@ -122,6 +122,9 @@ cloadn outn 0 1p
 + v(t4) v(t3) v(t2) v(t1) v(t0) i(vsup)
 
 .control
+* One thread a run. With ngspice's default of two, two of six shift-register
+* runs side by side spun and took three times the CPU time of the others.
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

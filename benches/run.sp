@@ -18,6 +18,9 @@ ramp run: reset, range search and one pass at index 40, fraction 5
 * from 2.0875 us, between the falling edge at 2.075 us and the rising edge at
 * 2.1 us (ramp_host.inc, run section).
 .control
+* One thread a run. With ngspice's default of two, two of six shift-register
+* runs side by side spun and took three times the CPU time of the others.
+set num_threads=1
 set fine_from = 2.0875e-6
 .endc
 
