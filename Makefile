@@ -108,14 +108,12 @@ pytest: setup
 
 # Every configuration in signoff/ is run whole and at the same time, each into
 # its own log, which is printed once all have ended. A failure in one does not
-# stop the others. The cores are shared out rather than given whole to each,
-# because the large runs slow each other down through the memory they share.
-# With every core given to each configuration, array_settle took 13.6 CPU
-# minutes at tt_1v80_27C against 3.3 when run alone. The array configuration
-# ends within minutes, so it gets one core and ramp.toml the rest.
+# stop the others. signoff/array.toml takes one core and ends within minutes,
+# and signoff/ramp.toml takes every core, so that none stands idle once the
+# array's runs have ended.
 CORES       := $(shell nproc)
 ARRAY_CORES := 1
-RAMP_CORES  := $(shell echo $$(( $(CORES) - $(ARRAY_CORES) > 2 ? $(CORES) - $(ARRAY_CORES) : 2 )))
+RAMP_CORES  := $(CORES)
 
 signoff: rtl layout
 	mkdir -p $(BUILD)/logs

@@ -208,21 +208,40 @@ def model_ramp(directory):
     return ramp
 
 
+def static_code(directory, parameters):
+    """The code that the model's search delivers with levels that settle at once.
+
+    It runs in a folder of its own, so that the model run of the comparison
+    writes the agree folder's files alone.
+    """
+    folder = os.path.join(directory, "static_search")
+    os.makedirs(folder, exist_ok=True)
+    figures = model.run_model(folder, parameters,
+                              ["+mode=2", f"+index={INDEX}", f"+fraction={FRACTION}"])
+    return figures["trim_code"]
+
+
 # ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
 def main():
     directory, header, netlist, vdd = model.environment()
 
-    # The running circuit and the characterisations that do not need its code
-    # run side by side, one ngspice each, so that agree's wall time is not
-    # their sum.
+    # The running circuit and the characterisations run side by side, one
+    # ngspice each, so that agree's wall time is not their sum. Settling is
+    # characterised at the code that the model's search delivers from static
+    # levels, and again at the circuit's own code if that differs.
     with ThreadPoolExecutor(max_workers=2) as pool:
         running = pool.submit(run_circuit, directory, header, netlist)
         parameters = ramp_cells.characterise(directory, header, netlist, vdd)
         comparator = ramp_settle.comparator_error(directory, header, netlist, vdd, VREFN, VREF,
                                                   parameters["r_p"], parameters["r_n"],
                                                   THRESHOLD)
+        parameters["cmp_offset"] = comparator.offset
+        parameters["cmp_offset_slope"] = comparator.slope
+        guess = static_code(directory, parameters)
+        settling = ramp_settle.characterise(directory, header, netlist, vdd, guess, FRACTION,
+                                            INDEX)
         waves = running.result()
     cycles, circuit_code, fault = ramp_levels.search_result(waves, vdd)
     if fault:
@@ -231,11 +250,10 @@ def main():
     _, measured = ramp_levels.pass_levels(waves, vdd)
 
     # Settling at the circuit's code
-    settling = ramp_settle.characterise(directory, header, netlist, vdd, circuit_code, FRACTION,
-                                        INDEX)
+    if circuit_code != guess:
+        settling = ramp_settle.characterise(directory, header, netlist, vdd, circuit_code,
+                                            FRACTION, INDEX)
     parameters.update(settling.parameters())
-    parameters["cmp_offset"] = comparator.offset
-    parameters["cmp_offset_slope"] = comparator.slope
     figures = model.run_model(directory, parameters,
                               ["+mode=2", f"+index={INDEX}", f"+fraction={FRACTION}",
                                f"+hold_trim={circuit_code}"])
@@ -252,6 +270,7 @@ def main():
                                         figures["trim_code"], offsets, comparator.uncertainty)
 
     print(f"circuit_code = {circuit_code}")
+    print(f"settling_first_code = {guess}")
     print(f"model_code = {figures['trim_code']}")
     print(f"search_cycles = {cycles}")
     for number, (mine, theirs, offset) in enumerate(zip(circuit, predicted_strobes, offsets),

@@ -452,8 +452,8 @@ rgrid  grid  0     1k
 .save v(outp) v(outn) v(vddb) i(vddb) i(vdda) v(xarray.xu40.cs)
 
 .control
-* One thread a run. With ngspice's default of two, two of six shift-register
-* runs side by side spun and took three times the CPU time of the others.
+* One thread a run, since the runs of a sign-off share the cores. ngspice
+* starts two by default.
 set num_threads=1
 set noaskquit
 set settle_max = 0

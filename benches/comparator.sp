@@ -47,12 +47,16 @@ bstrobe     strobe  0  v = {vdd}*v(strobe_shape)
 * ------------------------------------------------------------------------------
 xdut        outp outn refp refn sample strobe enable cmp_out vdd_dut 0  ramp_comparator
 
+* Reads 1 in a mismatch sample of the kit, 0 at a corner.
+vsample_run sample_run 0      dc {MC_MM_SWITCH}
+rsample_run sample_run 0      1meg
+
 xmn_next    cmp_next  cmp_out  0    0    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_next    cmp_next  cmp_out  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 .control
-* One thread a run. With ngspice's default of two, two of six shift-register
-* runs side by side spun and took three times the CPU time of the others.
+* One thread a run, since the runs of a sign-off share the cores. ngspice
+* starts two by default.
 set num_threads=1
 set noaskquit
 
@@ -108,6 +112,17 @@ let levels      = vector(3)
 let offsets     = vector(6)
 let above       = vector(6)
 let below       = vector(6)
+
+* A mismatch sample serves only the offset's spread, which the devices set,
+* so it takes the decision from rest at the ground-referred reference alone.
+* The sequence's own error is held at the corners and crossings. This keeps
+* the 16 samples to 11 transients each instead of 55.
+let reference_count = 2
+let sample_run = @vsample_run[dc]
+if sample_run > 0.5
+  let level_count = 1
+  let reference_count = 1
+end
 let unit_code16 = 1.69u*(0.75 + 0.5*16/31)
 
 * The sink gain of the load pair is found from one decision from rest,
@@ -126,7 +141,7 @@ let calibrating = 1
 * and 1 are the sign checks, 2 widens the bracket when a sign check fails,
 * and the rest halve the bracket.
 let last = 3 + halvings
-while reference < 2
+while reference < reference_count
   let refn_value = refn_values[reference]
   let refp_value = refp_values[reference]
   alter @vref_p[pwl] = [ 0 0 100n $&refp_value ]
@@ -340,7 +355,8 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* Each figure is the threshold error of largest size over the levels.
+* Each figure is the threshold error of largest size over the levels taken.
+* A mismatch sample prints no mid-reference figure, since it takes none.
 if failed = 1
   echo "error: the trip point was not bracketed"
   quit 1
@@ -354,16 +370,22 @@ while index < level_count
   if abs(offsets[index]) > abs(offset_ground)
     let offset_ground = offsets[index]
   end
-  if abs(offsets[level_count + index]) > abs(offset_mid)
-    let offset_mid = offsets[level_count + index]
+  let sign_above = sign_above*above[index]
+  let sign_below = sign_below*below[index]
+  if reference_count > 1
+    if abs(offsets[level_count + index]) > abs(offset_mid)
+      let offset_mid = offsets[level_count + index]
+    end
+    let sign_above = sign_above*above[level_count + index]
+    let sign_below = sign_below*below[level_count + index]
   end
-  let sign_above = sign_above*above[index]*above[level_count + index]
-  let sign_below = sign_below*below[index]*below[level_count + index]
   let index = index + 1
 end
 let power_uw = 1e6*power
 echo "offset_mv = $&offset_ground"
-echo "offset_mid_mv = $&offset_mid"
+if reference_count > 1
+  echo "offset_mid_mv = $&offset_mid"
+end
 echo "sign_above = $&sign_above"
 echo "sign_below = $&sign_below"
 echo "decision_errors = $&errors"

@@ -102,8 +102,8 @@ cloadn outn  0     1p
 * one held level. The band runs from 100 Hz, about a sixth of the full test's
 * repetition rate, to 10 GHz, far above the output pole.
 .control
-* One thread a run. With ngspice's default of two, two of six shift-register
-* runs side by side spun and took three times the CPU time of the others.
+* One thread a run, since the runs of a sign-off share the cores. ngspice
+* starts two by default.
 set num_threads=1
 noise v(outp, outn) iiref dec 20 100 10g
 setplot noise2

@@ -122,8 +122,8 @@ cloadn outn 0 1p
 + v(t4) v(t3) v(t2) v(t1) v(t0) i(vsup)
 
 .control
-* One thread a run. With ngspice's default of two, two of six shift-register
-* runs side by side spun and took three times the CPU time of the others.
+* One thread a run, since the runs of a sign-off share the cores. ngspice
+* starts two by default.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
