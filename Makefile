@@ -108,12 +108,15 @@ pytest: setup
 
 # Every configuration in signoff/ is run whole and at the same time, each into
 # its own log, which is printed once all have ended. A failure in one does not
-# stop the others. signoff/array.toml takes one core and ends within minutes,
-# and signoff/ramp.toml takes every core, so that none stands idle once the
-# array's runs have ended.
+# stop the others. The cores are shared out rather than given whole to each,
+# because runs side by side slow each other down through the memory they
+# share: a whole-circuit run holds about 1.5 GB. With 8 cores given to
+# signoff/ramp.toml and 1 to signoff/array.toml on 8, CI took 271 CPU minutes
+# and 40.5 minutes of wall time, against 187 and 34.3 with 6 and 2 (design
+# notes, 4.5).
 CORES       := $(shell nproc)
-ARRAY_CORES := 1
-RAMP_CORES  := $(CORES)
+ARRAY_CORES := $(if $(filter 1 2 3 4,$(CORES)),1,2)
+RAMP_CORES  := $(shell echo $$(( $(CORES) - $(ARRAY_CORES) > 2 ? $(CORES) - $(ARRAY_CORES) : 2 )))
 
 signoff: rtl layout
 	mkdir -p $(BUILD)/logs
