@@ -357,7 +357,12 @@ Over 16 mismatch samples at tt_1v80_27C the worst error of each sample has a
 sigma of 1.95 mV, from -2.65 mV to +3.60 mV, where each sample's errors after
 the two preceding levels lie within 0.32 mV of its error from rest
 (comparator bench, schematic). The former bench gave 1.67 mV from rest with
-the former block.
+the former block. Since the errors in the sequence lie so close to those from
+rest, the mismatch samples now take the decision from rest at the
+ground-referred reference alone (4.5), and the spread of that error is
+1.745 mV over the 16 samples in the CI runs of commits 045e47a and 17499e1
+(comparator bench, schematic). The corners and crossings
+still take the whole sequence.
 
 A decision near the threshold follows a trial at most 8 codes away, whose
 full scale lies between 0.85 and 1.16 times the threshold, or follows code 16
@@ -685,33 +690,86 @@ ends the search by showing the delivered code all off and all on for two
 cycles each, and the trim figure is read there (trim_valid 37 cycles after
 the reset release).
 
-4.5 CPU time of a full machine
-------------------------------
+4.5 CPU time of CI
+------------------
 
 The CI run of commit db409d3, which gave all 8 cores to each of the two
 configurations, took 302 CPU minutes and 49.1 minutes of wall time. From the
 kernel's process accounting of every ngspice run, array_settle took 13.5 to
-14.5 CPU minutes a corner and the run bench 12.1 to 12.5, where array_settle
-takes 3.3 CPU minutes at tt_1v80_27C when run alone (197 s of user time,
-``signoff sim``, extracted array) and the run bench 3.5 at ff_1v98_85C with
-four other runs beside it (212 s). The large runs slow each other down
-through the memory that they share, so running more of them at once buys
-little time and costs CPU time.
-
-The two configurations now share the cores out (6 for signoff/ramp.toml and 2
-for signoff/array.toml on 8 cores), and agree runs its pass at the default
-truncation tolerance, because only the run bench's step delay needs the
-tight one. The CI run of commit 8cc4313 then took 235 CPU minutes and 42.8
-minutes of wall time, with array_settle at 10.4 to 10.9 CPU minutes a corner.
-Both are still above the aims of 180 CPU minutes and 30 minutes. In both CI
-runs signoff started the benches in the order of the rows that use them,
-locked rows first, whatever their order in the configuration, so agree
-started after the model's 41 runs, 23 and 27 minutes into the run, and its
-whole-circuit run and two characterisations then ended the spec check.
-The CI run of commit b6a1e29, with the same circuit and settings, took 187
-CPU minutes and 34.3 minutes on the same machine, with array_settle at 8.3 to
-8.6 CPU minutes a corner, so these times vary by about a quarter with the
+14.5 CPU minutes a corner and the run bench 12.1 to 12.5. The two
+configurations then shared the cores out (6 for signoff/ramp.toml and 2 for
+signoff/array.toml on 8 cores), and agree ran its pass at the default
+truncation tolerance. The CI runs of commits 8cc4313 and b6a1e29, with the
+same circuit and settings, took 235 and 187 CPU minutes and 42.8 and 34.3
+minutes of wall time, so these times vary by about a quarter with the
 machine's other load.
+
+Those CI figures were first set against runs of ``signoff sim`` in a working
+shell, where array_settle took 197 s at tt_1v80_27C, and the
+difference was put down to runs slowing each other down. That comparison was
+wrong. The ngspice on this machine's PATH is a wrapper that runs a faster
+build of ngspice 45 in a working shell and the stock build in an empty
+environment, which is what .ci/run has. With the stock build, the run bench
+and array_settle took 520 s and 519 s of user time at tt_1v80_27C, run side
+by side on an otherwise quiet machine (``signoff sim``, extracted array),
+against 115 s for the run bench alone with the faster build. Times measured
+in a working shell elsewhere in these notes do not say which build ran them,
+so only their ratios carry over to CI; their iteration counts hold for both
+builds.
+
+Runs side by side still slow each other down through the memory they share,
+and more so the more of them run: a whole-circuit run holds about 1.5 GB.
+The settings below were tried after the CI run of b6a1e29, each in a fresh
+clone with an empty HOME, timed with /usr/bin/time, with each run's CPU time
+from the kernel's process accounting:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit and setting
+     - Wall time
+     - CPU time
+     - Per run at tt_1v80_27C
+   * - b6a1e29: 6 cores for ramp.toml, 2 for array.toml
+     - 34.3 min
+     - 187 min
+     - run 8.3, array_settle 8.5, agree 10.4 CPU min
+   * - 0d02cf0: 7 and 1, one ngspice thread a run, agree's circuit beside its
+       cell and comparator characterisations
+     - 34.1 min
+     - 206 min
+     - run 10.3, array_settle 9.1, agree 11.2
+   * - 045e47a: 8 and 1, the comparator's mismatch samples from rest at the
+       ground reference, agree's settling beside its circuit
+     - 40.5 min
+     - 271 min
+     - run 10.9, array_settle 13.5, agree 16.8
+   * - 17499e1: 6 and 2 with the bench changes of 045e47a
+     - 53.8 min
+     - 307 min
+     - run 12.2, array_settle 14.9, agree 19.9
+
+In each, signoff started the benches in the order of the rows that use them,
+locked rows first, so agree started after the model's 41 runs (18.5, 20.7
+and 29.1 minutes into the spec checks of 0d02cf0, 045e47a and 17499e1), and
+its whole-circuit run ended the spec check. The last run had the setting of
+b6a1e29 and still took 64 % more CPU time, with every run slower by about as
+much. Right after it, the model bench's characterisation deck took 38.2 s
+alone with the stock build, against 29.5 s two hours before on the same
+machine, so the machine's own speed varied by a third or more between these
+runs, and they do not rank the settings. The cores stay shared out as in
+b6a1e29, the best run measured. What the bench changes save holds at any
+setting: the 16 mismatch samples of the comparator bench take 11 transients
+instead of 55 (0.13 to 0.2 CPU minutes a run in the last two CI runs, against
+0.7 to 0.8 before), and agree's settling characterisation no longer waits for
+its circuit run (see 7.11). Both aims stay unmet in signoff/pending.
+
+ngspice starts two threads by default. In a test of six shift-register runs
+side by side with the faster build, two of them kept the second thread
+spinning and took three times the CPU time of the others (255 s and 263 s
+against 83 s to 88 s). In the CI runs of b6a1e29 and 0d02cf0 no ngspice run
+took more CPU time than wall time, so the second thread cost CI nothing
+there, but every deck now asks for one thread, as the commands' decks did.
 
 5 Drawn array
 =============
@@ -1342,3 +1400,18 @@ moves only through the characterisation's reference current (7.5). In a run of
 ``signoff sim`` at tt_1v80_27C the largest INL estimate error of the 40
 samples is 0.429 ADC LSB (0.439 in the CI run of commit 31711c2), the nominal
 0.756 ADC LSB (0.728), and the averaged-output spread 0.974 (0.974).
+
+7.11 Settling characterised before the circuit's code is known
+--------------------------------------------------------------
+
+agree characterises the settling at the code that the circuit's search
+delivers, so that deck waited for the whole-circuit run, and agree's whole
+chain ended the spec check in CI (4.5). agree now runs the model's search
+with levels that settle at once, from the cell and comparator
+characterisations made beside the circuit run, and characterises the settling
+at the code that it delivers while the circuit still runs. Once the circuit
+has delivered its code, a different code gets a second characterisation at
+that code, so the comparison is the same as before. In ``signoff sim`` at the
+three corners the first code was the circuit's (13, 8 and 20), and
+model_agreement read 0.0133, 0.018 and 0.0147 LSB as before; at tt_1v80_27C
+agree took 110 s of wall time against 127 s (faster build, 4.5).

@@ -66,7 +66,9 @@ from its schematic, unless they name another run.
      - Offset referred to FS through the real gain (0.63 at tt). The input
        pair was widened to 12/1 um.
      - comparator bench, 16 samples (comparator_offset); trim mismatch row
-     - Covered: sigma 1.88 mV referred to FS, in the search sequence (CI run)
+     - Covered: sigma 1.75 mV referred to FS from rest (CI run of commit
+       17499e1), 1.88 mV as the worst error in the search sequence (CI run
+       of commit 8cc4313)
    * - 6
      - With REFP = REFN the search ended at code 0 and nothing was flagged.
      - Minor
@@ -479,10 +481,11 @@ the fraction divider, which is not built yet.
      - agree has the run bench's 40-minute limit, and the CI budget is the
        user time of the whole .ci/run.
      - agree at every corner; the user time of .ci/run
-     - Covered: agree took 10.4 to 12.4 CPU minutes a corner in the CI
-       runs of commits 8cc4313 and b6a1e29, under half of its 40 minutes.
-       Those CI runs took 235 and 187 CPU minutes, above the 180 of the
-       budget (design notes, 4.5, and signoff/pending)
+     - Open: agree took 10.4 to 12.4 CPU minutes a corner in the CI runs
+       of commits 8cc4313 and b6a1e29, under half of its 40 minutes, and
+       19.9 to 21.0 in that of 17499e1, over it, on the same machine running
+       slower. Those CI runs took 235, 187 and 307 CPU minutes, above the 180
+       of the budget (design notes, 4.5, and signoff/pending)
    * - A12
      - The divider's gates on vbc would slow its recovery after a
        full-scale step, and a divider gate at the cascode's voltage would

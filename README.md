@@ -34,7 +34,7 @@ Two commands cover normal work. Both install the Python packages that they use (
 | Command | What it does | Time |
 |---|---|---|
 | `make run` | The whole circuit at CORNER (tt_1v80_27C unless given): reset, range search and one pass at index 40 and fraction 5, with the ramp and the host timing plotted into build/plots/ under the corner's name | About 7.5 minutes at tt_1v80_27C on a quiet machine (443 CPU seconds and 7.4 minutes of wall time for the whole of `make run` in a fresh clone of commit f92d029 with an empty HOME, measured with /usr/bin/time) |
-| `make test` | What CI runs: pytest on the measurement, host and make code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole | 34 minutes on 8 cores and 187 CPU minutes in a fresh clone with an empty HOME (the CI run of commit b6a1e29, measured with /usr/bin/time) |
+| `make test` | What CI runs: pytest on the measurement, host and make code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole | 34 to 54 minutes on 8 cores and 187 to 307 CPU minutes in a fresh clone with an empty HOME, as the machine's own speed varied (the CI runs of commits b6a1e29 and 17499e1, measured with /usr/bin/time; section 9) |
 
 `make run` prints a line for each row of the run bench. signoff names every row "met on the schematic", and its last line lists the five blocks that stay schematics, because signoff/ramp.toml is of kind models. The array itself is simulated from its extracted layout (capacitance only) in every deck, and every other block from its schematic with junction areas and estimated wire loads. `make run` uses `signoff sim`, so it also prints "Not a sign-off". A corner that signoff/ramp.limits.toml does not define is refused before the last run's folder is touched.
 
@@ -79,7 +79,7 @@ The table below gives the main figures at tt_1v80_27C. Each comes from the CI ru
 | Unknown controller outputs after reset | 0 | 0 | logic | RTL |
 | Controller routing violations, worst setup and hold slack | 0, at least 0 ns | 0, 34.98 ns, 0.146 ns | flow | routed controller |
 | Differential output noise, 100 Hz to 10 GHz | printed | 193 uV | noise | estimate from .noise |
-| Comparator offset sigma referred to FS, 16 samples | printed | 1.88 mV | comparator | schematic |
+| Comparator offset sigma referred to FS, 16 samples, from rest | printed | 1.75 mV (CI run of commit 17499e1) | comparator | schematic |
 | Area of the drawn array | printed | 10,666 um2 | array.toml | layout |
 
 The plot below is from the run bench at tt_1v80_27C in the CI run of commit 8cc4313, drawn by doc/plot_ramp.py through `make figures`.
@@ -112,7 +112,7 @@ The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % a
 
 The trim leaves at least 6.6 % of IREF headroom at either end at every corner and crossing (bias bench with the extracted array, in the CI run of commit 8cc4313 and in the runs of `make crossings`). Over 8 mismatch samples at tt_1v80_27C the search lands between +3.01 % and +5.10 % (trim bench, the CI run of commit 8cc4313, extracted array), and the trim headroom is at least 21.4 % at the top and 23.7 % at the bottom (bias bench, CI run of commit 8cc4313, extracted array).
 
-The comparator is not trimmed. Its threshold error referred to full scale, taken in the search's own sequence from rest and after the lowest and highest preceding all-on level that the search can present, is -0.47 mV, -1.41 mV and -0.47 mV at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C with REFN = 0 V, and within 1.41 mV at every corner and crossing with nominal devices. Its offset sigma over 16 samples at tt_1v80_27C is 1.88 mV (comparator bench, the CI run of commit 8cc4313 and `make crossings`, schematic). Over 8 mismatch samples at ss_1v62_m40C, where the landing has the least room, the search lands between +3.39 % and +4.87 % (`make trim-ss`, trim bench, extracted array, design notes 3.7).
+The comparator is not trimmed. Its threshold error referred to full scale, taken in the search's own sequence from rest and after the lowest and highest preceding all-on level that the search can present, is -0.47 mV, -1.41 mV and -0.47 mV at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C with REFN = 0 V, and within 1.41 mV at every corner and crossing with nominal devices. Its offset sigma over 16 samples at tt_1v80_27C, each deciding from rest at the ground-referred reference, is 1.75 mV (comparator bench, the CI run of commit 17499e1, schematic); taken as the worst error in the sequence it was 1.88 mV in the CI run of commit 8cc4313, since each sample's errors in the sequence lie within 0.32 mV of its error from rest (design notes, 3.6). Over 8 mismatch samples at ss_1v62_m40C, where the landing has the least room, the search lands between +3.39 % and +4.87 % (`make trim-ss`, trim bench, extracted array, design notes 3.7).
 
 ## 5 Layout and area
 
@@ -203,7 +203,7 @@ The model's static operating points alone had sat 0.07 LSB to 0.08 LSB above the
 
 ## 9 Verification status
 
-CI runs two configurations, whole. signoff/ramp.toml holds every row of the specification and the project's own rows at tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low), with 8 mismatch samples for the trim and trim-headroom rows, 16 for the comparator offset and 40 for the model. It simulates the extracted array (capacitance only) in every deck and command, and every other block from its schematic. signoff's own table calls these rows schematic, because the configuration is of kind models. signoff/array.toml holds the drawn array alone to DRC, LVS and its end-point INL at the same corners. signoff/pending lists no row of the specification and no part. It holds the project's unmet aims with their figures (CI time and CPU time, and array_settling at one crossing), and CI prints it.
+CI runs two configurations, whole. signoff/ramp.toml holds every row of the specification and the project's own rows at tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low), with 8 mismatch samples for the trim and trim-headroom rows, 16 for the comparator offset and 40 for the model. It simulates the extracted array (capacitance only) in every deck and command, and every other block from its schematic. signoff's own table calls these rows schematic, because the configuration is of kind models. signoff/array.toml holds the drawn array alone to DRC, LVS and its end-point INL at the same corners. signoff/pending lists no row of the specification and no part. It holds the project's unmet aims with their figures (CI time and CPU time, two benches' CPU time, array_settling at one crossing, and the block benches' IREF return), and CI prints it.
 
 Every figure in the table below comes from the CI run of commit 8cc4313 (signoff/ramp.toml), with the extracted array.
 
@@ -239,24 +239,24 @@ The four planted faults are caught in the CI run of commit 8cc4313: unit 37 draw
 
 Before the corners were closed, each block's shortest bench was run at seven crossings of the specification's ranges (`make crossings`): ss at 1.62 V and -40 C with low passives, ss at 1.62 V and 85 C with low passives, ff at 1.62 V and 85 C, ff at 1.98 V and -40 C with high passives, ff at 1.98 V and 85 C with high passives, and sf and fs at 1.62 V and -40 C. Every block met its rows there. array_settle, which is not among those benches, was run at the crossing ff, 1.98 V, 85 C with high passives, where the loads' time constant is longest, and read 0.102 LSB against the 0.1 LSB of array_settling, so that crossing stands in signoff/pending. doc/design_notes.rst, section 6, gives each figure with its run.
 
-The CI run of commit b6a1e29 took 2,061 s of wall time on 8 cores (34.3 minutes) and 187 CPU minutes (the user time of the whole .ci/run, /usr/bin/time) in a fresh clone with an empty HOME, against the aims of 30 minutes and 180 CPU minutes. Both aims are missed and stand in signoff/pending. The circuit and every figure above are the same as in the CI run of commit 8cc4313, which took 42.8 minutes and 235 CPU minutes on the same machine under other load, so these times vary by about a quarter from run to run. signoff/ramp.toml took 1,811 s in its spec check and 198 s in its faults check, which runs after it, and signoff/array.toml ran beside it with 2 of the 8 cores. The table below gives each bench's CPU time in the run of b6a1e29, from the kernel's process accounting of every ngspice process, matched to its run folder by its start and end. Every bench stays under half of its minutes (run and agree 40, array_settle 30, shift_register 20, model 10, the others 30). The flow took 4.2 CPU minutes on two threads against its 20, and the model and logic runs in Icarus 2.2 CPU minutes in all.
+The CI run of commit 17499e1, the last of the code, took 3,231 s of wall time on 8 cores (53.8 minutes) and 307 CPU minutes (the user time of the whole .ci/run, /usr/bin/time) in a fresh clone with an empty HOME, against the aims of 30 minutes and 180 CPU minutes. With the same sharing of the cores (6 for signoff/ramp.toml and 2 for signoff/array.toml, which ran beside it), the CI run of commit b6a1e29 had taken 34.3 minutes and 187 CPU minutes, and the same circuit took 42.8 and 235 at commit 8cc4313. These runs were on one machine whose own speed varied: right after the run of 17499e1, the model bench's characterisation deck took 38.2 s alone against 29.5 s two hours before. Both aims are missed and stand in signoff/pending, with the settings tried in design notes, 4.5. signoff/ramp.toml took 2,812 s in its spec check and 345 s in its faults check, which runs after it. CI runs the stock build of ngspice, which took 520 s of user time on the run bench at tt_1v80_27C beside one other run, against 115 s alone for the faster build that this machine's working shell runs (design notes, 4.5), so times from a working shell do not carry over.
 
-Runs slow each other down when they share the machine. array_settle took 3.3 CPU minutes at tt_1v80_27C when run alone and 8.3 to 8.6 in this CI run (design notes, 4.5). The CI run of commit db409d3, which gave every core to each configuration, took 302 CPU minutes and 49.1 minutes of wall time.
+The table below gives each bench's CPU time in the run of 17499e1, from the kernel's process accounting of every ngspice process, matched to its run folder by its start and end. Against half of each bench's minutes (run and agree 40, array_settle 30, shift_register 20, model 10, the others 30), agree at 19.9 to 21.0 and array_settle at 14.8 to 15.2 CPU minutes a run went over in this run, where they took 10.4 to 10.8 and 8.3 to 8.6 in the run of b6a1e29, and every other bench stayed under; signoff/pending holds the two. The flow took 7.7 CPU minutes on two threads against its 20, and the model and logic runs in Icarus 3.8 CPU minutes in all. The comparator's mismatch samples take 11 transients each, against 55 at a corner.
 
 | Bench | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| agree | 3 corners | 10.4 to 10.8 | 31.9 |
-| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.4 to 1.6 | 26.8 |
-| array_settle | 3 corners | 8.3 to 8.6 | 25.3 |
-| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 2.6 to 2.9 | 24.6 |
-| run | 3 corners | 7.8 to 8.3 | 24.0 |
-| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 1.5 to 2.0 | 15.9 |
-| comparator | 3 corners, 16 samples | 0.7 to 0.8 | 14.1 |
-| shift_register | 3 corners | 4.1 to 4.3 | 12.6 |
-| bias | 3 corners, 8 samples | 0.3 to 0.6 | 3.2 |
-| noise | 3 corners | 0.1 | 0.4 |
-| flow | 1, on two threads | 4.2 | 4.2 |
-| Total of ngspice and the flow | | | 183.0 |
+| agree | 3 corners | 19.9 to 21.0 | 61.3 |
+| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.7 to 2.8 | 47.3 |
+| array_settle | 3 corners | 14.8 to 15.2 | 44.9 |
+| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 3.8 to 5.4 | 38.8 |
+| run | 3 corners | 12.2 to 12.4 | 36.8 |
+| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 2.6 to 3.5 | 26.1 |
+| shift_register | 3 corners | 7.1 to 7.6 | 22.2 |
+| comparator | 3 corners, 16 samples | 0.1 to 1.8 | 8.7 |
+| bias | 3 corners, 8 samples | 0.5 to 0.6 | 5.7 |
+| noise | 3 corners | 0.2 to 0.3 | 0.8 |
+| flow | 1, on two threads | 7.7 | 7.7 |
+| Total of ngspice and the flow | | | 300.4 |
 
 ## 10 Files
 
