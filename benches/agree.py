@@ -208,40 +208,23 @@ def model_ramp(directory):
     return ramp
 
 
-def static_code(directory, parameters):
-    """The code that the model's search delivers with levels that settle at once.
-
-    It runs in a folder of its own, so that the model run of the comparison
-    writes the agree folder's files alone.
-    """
-    folder = os.path.join(directory, "static_search")
-    os.makedirs(folder, exist_ok=True)
-    figures = model.run_model(folder, parameters,
-                              ["+mode=2", f"+index={INDEX}", f"+fraction={FRACTION}"])
-    return figures["trim_code"]
-
-
 # ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
 def main():
     directory, header, netlist, vdd = model.environment()
 
-    # The running circuit and the characterisations run side by side, one
-    # ngspice each, so that agree's wall time is not their sum. Settling is
-    # characterised at the code that the model's search delivers from static
-    # levels, and again at the circuit's own code if that differs.
+    # The running circuit and the two small characterisations that do not
+    # need its code run side by side, one ngspice each. Settling is
+    # characterised afterwards at the circuit's code, alone, because two runs
+    # of the array's size side by side slow each other down (design notes,
+    # 4.5).
     with ThreadPoolExecutor(max_workers=2) as pool:
         running = pool.submit(run_circuit, directory, header, netlist)
         parameters = ramp_cells.characterise(directory, header, netlist, vdd)
         comparator = ramp_settle.comparator_error(directory, header, netlist, vdd, VREFN, VREF,
                                                   parameters["r_p"], parameters["r_n"],
                                                   THRESHOLD)
-        parameters["cmp_offset"] = comparator.offset
-        parameters["cmp_offset_slope"] = comparator.slope
-        guess = static_code(directory, parameters)
-        settling = ramp_settle.characterise(directory, header, netlist, vdd, guess, FRACTION,
-                                            INDEX)
         waves = running.result()
     cycles, circuit_code, fault = ramp_levels.search_result(waves, vdd)
     if fault:
@@ -250,10 +233,11 @@ def main():
     _, measured = ramp_levels.pass_levels(waves, vdd)
 
     # Settling at the circuit's code
-    if circuit_code != guess:
-        settling = ramp_settle.characterise(directory, header, netlist, vdd, circuit_code,
-                                            FRACTION, INDEX)
+    settling = ramp_settle.characterise(directory, header, netlist, vdd, circuit_code, FRACTION,
+                                        INDEX)
     parameters.update(settling.parameters())
+    parameters["cmp_offset"] = comparator.offset
+    parameters["cmp_offset_slope"] = comparator.slope
     figures = model.run_model(directory, parameters,
                               ["+mode=2", f"+index={INDEX}", f"+fraction={FRACTION}",
                                f"+hold_trim={circuit_code}"])
@@ -270,7 +254,6 @@ def main():
                                         figures["trim_code"], offsets, comparator.uncertainty)
 
     print(f"circuit_code = {circuit_code}")
-    print(f"settling_first_code = {guess}")
     print(f"model_code = {figures['trim_code']}")
     print(f"search_cycles = {cycles}")
     for number, (mine, theirs, offset) in enumerate(zip(circuit, predicted_strobes, offsets),

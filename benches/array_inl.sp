@@ -281,9 +281,6 @@ xdn63   on63   sel63  0     0     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.
 .save v(outp) v(outn) i(vdd)
 
 .control
-* One thread a run, since the runs of a sign-off share the cores. ngspice
-* starts two by default.
-set num_threads=1
 set noaskquit
 set inl_max = 0
 set fs_min = 10

@@ -452,9 +452,6 @@ rgrid  grid  0     1k
 .save v(outp) v(outn) v(vddb) i(vddb) i(vdda) v(xarray.xu40.cs)
 
 .control
-* One thread a run, since the runs of a sign-off share the cores. ngspice
-* starts two by default.
-set num_threads=1
 set noaskquit
 set settle_max = 0
 set hold_max = 0

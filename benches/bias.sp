@@ -55,9 +55,6 @@ cloadn outn  0     1p
 .save v(outp) v(outn) v(iref) v(vddb) i(vddb)
 
 .control
-* One thread a run, since the runs of a sign-off share the cores. ngspice
-* starts two by default.
-set num_threads=1
 set noaskquit
 
 * Keep the 5 ns step limit. At 20 ns, Gear rang for 100 ns after a code step

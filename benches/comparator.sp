@@ -55,9 +55,6 @@ xmn_next    cmp_next  cmp_out  0    0    sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 
 xmp_next    cmp_next  cmp_out  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 .control
-* One thread a run, since the runs of a sign-off share the cores. ngspice
-* starts two by default.
-set num_threads=1
 set noaskquit
 
 * ------------------------------------------------------------------------------

@@ -102,9 +102,6 @@ cloadn outn  0     1p
 * one held level. The band runs from 100 Hz, about a sixth of the full test's
 * repetition rate, to 10 GHz, far above the output pole.
 .control
-* One thread a run, since the runs of a sign-off share the cores. ngspice
-* starts two by default.
-set num_threads=1
 noise v(outp, outn) iiref dec 20 100 10g
 setplot noise2
 let vn_uv = onoise_total * 1e6

@@ -122,9 +122,6 @@ cloadn outn 0 1p
 + v(t4) v(t3) v(t2) v(t1) v(t0) i(vsup)
 
 .control
-* One thread a run, since the runs of a sign-off share the cores. ngspice
-* starts two by default.
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -18,9 +18,6 @@ ramp run: reset, range search and one pass at index 40, fraction 5
 * from 2.0875 us, between the falling edge at 2.075 us and the rising edge at
 * 2.1 us (ramp_host.inc, run section).
 .control
-* One thread a run, since the runs of a sign-off share the cores. ngspice
-* starts two by default.
-set num_threads=1
 set fine_from = 2.0875e-6
 .endc
 

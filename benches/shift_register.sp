@@ -253,9 +253,6 @@ xmpload63  load63 q63  load_supply load_supply sky130_fd_pr__pfet_01v8 w=0.84 l=
 .option klu trtol=1
 
 .control
-* One thread a run, since the runs of a sign-off share the cores. ngspice
-* starts two by default.
-set num_threads=1
 tran 0.5n 3810n 0 2n
 
 let half      = vecmax(v(supply)) / 2

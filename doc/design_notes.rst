@@ -761,15 +761,16 @@ runs, and they do not rank the settings. The cores stay shared out as in
 b6a1e29, the best run measured. What the bench changes save holds at any
 setting: the 16 mismatch samples of the comparator bench take 11 transients
 instead of 55 (0.13 to 0.2 CPU minutes a run in the last two CI runs, against
-0.7 to 0.8 before), and agree's settling characterisation no longer waits for
-its circuit run (see 7.11). Both aims stay unmet in signoff/pending.
+0.7 to 0.8 before). agree's settling beside its circuit run was withdrawn
+again (7.11). Both aims stay unmet in signoff/pending.
 
 ngspice starts two threads by default. In a test of six shift-register runs
 side by side with the faster build, two of them kept the second thread
 spinning and took three times the CPU time of the others (255 s and 263 s
 against 83 s to 88 s). In the CI runs of b6a1e29 and 0d02cf0 no ngspice run
 took more CPU time than wall time, so the second thread cost CI nothing
-there, but every deck now asks for one thread, as the commands' decks did.
+there, but the two sign-off configurations now ask for one thread for every
+run ([spice] init), as the commands' decks did through their .spiceinit.
 
 5 Drawn array
 =============
@@ -1401,17 +1402,26 @@ moves only through the characterisation's reference current (7.5). In a run of
 samples is 0.429 ADC LSB (0.439 in the CI run of commit 31711c2), the nominal
 0.756 ADC LSB (0.728), and the averaged-output spread 0.974 (0.974).
 
-7.11 Settling characterised before the circuit's code is known
---------------------------------------------------------------
+7.11 Settling characterised beside the circuit run
+--------------------------------------------------
 
 agree characterises the settling at the code that the circuit's search
-delivers, so that deck waited for the whole-circuit run, and agree's whole
-chain ended the spec check in CI (4.5). agree now runs the model's search
-with levels that settle at once, from the cell and comparator
-characterisations made beside the circuit run, and characterises the settling
-at the code that it delivers while the circuit still runs. Once the circuit
-has delivered its code, a different code gets a second characterisation at
-that code, so the comparison is the same as before. In ``signoff sim`` at the
-three corners the first code was the circuit's (13, 8 and 20), and
-model_agreement read 0.0133, 0.018 and 0.0147 LSB as before; at tt_1v80_27C
-agree took 110 s of wall time against 127 s (faster build, 4.5).
+delivers, so that deck waits for the whole-circuit run, and agree's whole
+chain ended the spec check in CI (4.5). For the CI run of commit 045e47a,
+agree ran the model's search with levels that settle at once, from the cell
+and comparator characterisations made beside the circuit run, and
+characterised the settling at the code that it delivered while the circuit
+still ran, with a second characterisation had the circuit's code differed. In
+``signoff sim`` at the three corners the first code was the circuit's (13, 8
+and 20), model_agreement read 0.0133, 0.018 and 0.0147 LSB as before, and
+agree took 110 s of wall time at tt_1v80_27C against 127 s (faster build,
+4.5).
+
+In CI it cost more than it saved. Two runs of the array's size side by side
+in each of agree's three slots slowed each other down: agree took 16.8 and
+19.9 CPU minutes a run at tt_1v80_27C in the CI runs of 045e47a and 17499e1,
+over half of its 40 minutes in the second, against 11.2 in that of 0d02cf0,
+which ran only the small cell and comparator characterisations beside the
+circuit. The machine was slower in those runs too (4.5), so the share of
+each cause is not known. agree is back to the structure of 0d02cf0: the
+settling deck runs alone after the circuit run, at the circuit's code.
