@@ -748,16 +748,22 @@ from the kernel's process accounting:
      - 53.8 min
      - 307 min
      - run 12.2, array_settle 14.9, agree 19.9
+   * - b5147d2: as 17499e1, with agree's settling alone after its circuit
+       again and one thread set in each configuration
+     - 52.0 min
+     - 296 min
+     - run 11.3, array_settle 14.3, agree 20.0
 
 In each, signoff started the benches in the order of the rows that use them,
 locked rows first, so agree started after the model's 41 runs (18.5, 20.7
 and 29.1 minutes into the spec checks of 0d02cf0, 045e47a and 17499e1), and
-its whole-circuit run ended the spec check. The last run had the setting of
-b6a1e29 and still took 64 % more CPU time, with every run slower by about as
-much. Right after it, the model bench's characterisation deck took 38.2 s
-alone with the stock build, against 29.5 s two hours before on the same
-machine, so the machine's own speed varied by a third or more between these
-runs, and they do not rank the settings. The cores stay shared out as in
+its whole-circuit run ended the spec check. The last two runs had the setting
+of b6a1e29 and still took 58 % to 64 % more CPU time, with every run slower by
+about as much. Right after it, the model bench's characterisation deck (one sample
+at tt_1v80_27C, extracted array) took 38.2 s alone with the stock build,
+against 29.5 s two hours before and 25.1 s four minutes later on the same
+machine, so the machine's own speed varied by a third or more, even within
+minutes, and they do not rank the settings. The cores stay shared out as in
 b6a1e29, the best run measured. What the bench changes save holds at any
 setting: the 16 mismatch samples of the comparator bench take 11 transients
 instead of 55 (0.13 to 0.2 CPU minutes a run in the last two CI runs, against
@@ -1412,8 +1418,8 @@ agree ran the model's search with levels that settle at once, from the cell
 and comparator characterisations made beside the circuit run, and
 characterised the settling at the code that it delivered while the circuit
 still ran, with a second characterisation had the circuit's code differed. In
-``signoff sim`` at the three corners the first code was the circuit's (13, 8
-and 20), model_agreement read 0.0133, 0.018 and 0.0147 LSB as before, and
+``signoff sim`` at the three corners (extracted array with the other blocks'
+schematics and the model) the first code was the circuit's (13, 8 and 20), model_agreement read 0.0133, 0.018 and 0.0147 LSB as before, and
 agree took 110 s of wall time at tt_1v80_27C against 127 s (faster build,
 4.5).
 
@@ -1423,5 +1429,8 @@ in each of agree's three slots slowed each other down: agree took 16.8 and
 over half of its 40 minutes in the second, against 11.2 in that of 0d02cf0,
 which ran only the small cell and comparator characterisations beside the
 circuit. The machine was slower in those runs too (4.5), so the share of
-each cause is not known. agree is back to the structure of 0d02cf0: the
-settling deck runs alone after the circuit run, at the circuit's code.
+each cause was not known. agree is back to the structure of 0d02cf0: the
+settling deck runs alone after the circuit run, at the circuit's code. In the
+CI run of commit b5147d2, with that structure, agree still took 20.0 to 20.6
+CPU minutes a run, so the machine's speed, not the settling beside the
+circuit, made most of the difference.

@@ -67,7 +67,7 @@ from its schematic, unless they name another run.
        pair was widened to 12/1 um.
      - comparator bench, 16 samples (comparator_offset); trim mismatch row
      - Covered: sigma 1.75 mV referred to FS from rest (CI run of commit
-       17499e1), 1.88 mV as the worst error in the search sequence (CI run
+       b5147d2), 1.88 mV as the worst error in the search sequence (CI run
        of commit 8cc4313)
    * - 6
      - With REFP = REFN the search ended at code 0 and nothing was flagged.
@@ -483,9 +483,10 @@ the fraction divider, which is not built yet.
      - agree at every corner; the user time of .ci/run
      - Open: agree took 10.4 to 12.4 CPU minutes a corner in the CI runs
        of commits 8cc4313 and b6a1e29, under half of its 40 minutes, and
-       19.9 to 21.0 in that of 17499e1, over it, on the same machine running
-       slower. Those CI runs took 235, 187 and 307 CPU minutes, above the 180
-       of the budget (design notes, 4.5, and signoff/pending)
+       19.9 to 21.0 and 20.0 to 20.6 in those of 17499e1 and b5147d2, over
+       it, on the same machine running slower. Those CI runs took 235, 187,
+       307 and 296 CPU minutes, above the 180 of the budget (design notes,
+       4.5, and signoff/pending)
    * - A12
      - The divider's gates on vbc would slow its recovery after a
        full-scale step, and a divider gate at the cascode's voltage would

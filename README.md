@@ -34,7 +34,7 @@ Two commands cover normal work. Both install the Python packages that they use (
 | Command | What it does | Time |
 |---|---|---|
 | `make run` | The whole circuit at CORNER (tt_1v80_27C unless given): reset, range search and one pass at index 40 and fraction 5, with the ramp and the host timing plotted into build/plots/ under the corner's name | About 7.5 minutes at tt_1v80_27C on a quiet machine (443 CPU seconds and 7.4 minutes of wall time for the whole of `make run` in a fresh clone of commit f92d029 with an empty HOME, measured with /usr/bin/time) |
-| `make test` | What CI runs: pytest on the measurement, host and make code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole | 34 to 54 minutes on 8 cores and 187 to 307 CPU minutes in a fresh clone with an empty HOME, as the machine's own speed varied (the CI runs of commits b6a1e29 and 17499e1, measured with /usr/bin/time; section 9) |
+| `make test` | What CI runs: pytest on the measurement, host and make code, then `signoff run` on signoff/ramp.toml and signoff/array.toml, whole | 34 to 54 minutes on 8 cores and 187 to 307 CPU minutes in a fresh clone with an empty HOME, as the machine's own speed varied (the CI runs of commits b6a1e29 to b5147d2, measured with /usr/bin/time; section 9) |
 
 `make run` prints a line for each row of the run bench. signoff names every row "met on the schematic", and its last line lists the five blocks that stay schematics, because signoff/ramp.toml is of kind models. The array itself is simulated from its extracted layout (capacitance only) in every deck, and every other block from its schematic with junction areas and estimated wire loads. `make run` uses `signoff sim`, so it also prints "Not a sign-off". A corner that signoff/ramp.limits.toml does not define is refused before the last run's folder is touched.
 
@@ -79,7 +79,7 @@ The table below gives the main figures at tt_1v80_27C. Each comes from the CI ru
 | Unknown controller outputs after reset | 0 | 0 | logic | RTL |
 | Controller routing violations, worst setup and hold slack | 0, at least 0 ns | 0, 34.98 ns, 0.146 ns | flow | routed controller |
 | Differential output noise, 100 Hz to 10 GHz | printed | 193 uV | noise | estimate from .noise |
-| Comparator offset sigma referred to FS, 16 samples, from rest | printed | 1.75 mV (CI run of commit 17499e1) | comparator | schematic |
+| Comparator offset sigma referred to FS, 16 samples, from rest | printed | 1.75 mV (CI run of commit b5147d2) | comparator | schematic |
 | Area of the drawn array | printed | 10,666 um2 | array.toml | layout |
 
 The plot below is from the run bench at tt_1v80_27C in the CI run of commit 8cc4313, drawn by doc/plot_ramp.py through `make figures`.
@@ -112,7 +112,7 @@ The search compares the full scale itself with 1.031 V(REF), so it lands 3.1 % a
 
 The trim leaves at least 6.6 % of IREF headroom at either end at every corner and crossing (bias bench with the extracted array, in the CI run of commit 8cc4313 and in the runs of `make crossings`). Over 8 mismatch samples at tt_1v80_27C the search lands between +3.01 % and +5.10 % (trim bench, the CI run of commit 8cc4313, extracted array), and the trim headroom is at least 21.4 % at the top and 23.7 % at the bottom (bias bench, CI run of commit 8cc4313, extracted array).
 
-The comparator is not trimmed. Its threshold error referred to full scale, taken in the search's own sequence from rest and after the lowest and highest preceding all-on level that the search can present, is -0.47 mV, -1.41 mV and -0.47 mV at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C with REFN = 0 V, and within 1.41 mV at every corner and crossing with nominal devices. Its offset sigma over 16 samples at tt_1v80_27C, each deciding from rest at the ground-referred reference, is 1.75 mV (comparator bench, the CI run of commit 17499e1, schematic); taken as the worst error in the sequence it was 1.88 mV in the CI run of commit 8cc4313, since each sample's errors in the sequence lie within 0.32 mV of its error from rest (design notes, 3.6). Over 8 mismatch samples at ss_1v62_m40C, where the landing has the least room, the search lands between +3.39 % and +4.87 % (`make trim-ss`, trim bench, extracted array, design notes 3.7).
+The comparator is not trimmed. Its threshold error referred to full scale, taken in the search's own sequence from rest and after the lowest and highest preceding all-on level that the search can present, is -0.47 mV, -1.41 mV and -0.47 mV at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C with REFN = 0 V, and within 1.41 mV at every corner and crossing with nominal devices. Its offset sigma over 16 samples at tt_1v80_27C, each deciding from rest at the ground-referred reference, is 1.75 mV (comparator bench, the CI runs of commits 17499e1 and b5147d2, schematic); taken as the worst error in the sequence it was 1.88 mV in the CI run of commit 8cc4313, since each sample's errors in the sequence lie within 0.32 mV of its error from rest (design notes, 3.6). Over 8 mismatch samples at ss_1v62_m40C, where the landing has the least room, the search lands between +3.39 % and +4.87 % (`make trim-ss`, trim bench, extracted array, design notes 3.7).
 
 ## 5 Layout and area
 
@@ -239,24 +239,24 @@ The four planted faults are caught in the CI run of commit 8cc4313: unit 37 draw
 
 Before the corners were closed, each block's shortest bench was run at seven crossings of the specification's ranges (`make crossings`): ss at 1.62 V and -40 C with low passives, ss at 1.62 V and 85 C with low passives, ff at 1.62 V and 85 C, ff at 1.98 V and -40 C with high passives, ff at 1.98 V and 85 C with high passives, and sf and fs at 1.62 V and -40 C. Every block met its rows there. array_settle, which is not among those benches, was run at the crossing ff, 1.98 V, 85 C with high passives, where the loads' time constant is longest, and read 0.102 LSB against the 0.1 LSB of array_settling, so that crossing stands in signoff/pending. doc/design_notes.rst, section 6, gives each figure with its run.
 
-The CI run of commit 17499e1, the last of the code, took 3,231 s of wall time on 8 cores (53.8 minutes) and 307 CPU minutes (the user time of the whole .ci/run, /usr/bin/time) in a fresh clone with an empty HOME, against the aims of 30 minutes and 180 CPU minutes. With the same sharing of the cores (6 for signoff/ramp.toml and 2 for signoff/array.toml, which ran beside it), the CI run of commit b6a1e29 had taken 34.3 minutes and 187 CPU minutes, and the same circuit took 42.8 and 235 at commit 8cc4313. These runs were on one machine whose own speed varied: right after the run of 17499e1, the model bench's characterisation deck took 38.2 s alone against 29.5 s two hours before. Both aims are missed and stand in signoff/pending, with the settings tried in design notes, 4.5. signoff/ramp.toml took 2,812 s in its spec check and 345 s in its faults check, which runs after it. CI runs the stock build of ngspice, which took 520 s of user time on the run bench at tt_1v80_27C beside one other run, against 115 s alone for the faster build that this machine's working shell runs (design notes, 4.5), so times from a working shell do not carry over.
+The CI run of commit b5147d2, the last of the code, took 3,121 s of wall time on 8 cores (52.0 minutes) and 296 CPU minutes (the user time of the whole .ci/run, /usr/bin/time) in a fresh clone with an empty HOME, against the aims of 30 minutes and 180 CPU minutes; that of 17499e1 took 53.8 minutes and 307 CPU minutes. With the same sharing of the cores (6 for signoff/ramp.toml and 2 for signoff/array.toml, which ran beside it), the CI run of commit b6a1e29 had taken 34.3 minutes and 187 CPU minutes, and the same circuit took 42.8 and 235 at commit 8cc4313. These runs were on one machine whose own speed varied: right after the run of 17499e1, the model bench's characterisation deck (one sample at tt_1v80_27C, extracted array, stock ngspice) took 38.2 s alone against 29.5 s two hours before and 25.1 s four minutes later. Both aims are missed and stand in signoff/pending, with the settings tried in design notes, 4.5. In the run of b5147d2, signoff/ramp.toml took 2,772 s in its spec check and 278 s in its faults check, which runs after it. CI runs the stock build of ngspice, which took 520 s of user time on the run bench at tt_1v80_27C beside one other run, against 115 s alone for the faster build that this machine's working shell runs (design notes, 4.5), so times from a working shell do not carry over.
 
-The table below gives each bench's CPU time in the run of 17499e1, from the kernel's process accounting of every ngspice process, matched to its run folder by its start and end. Against half of each bench's minutes (run and agree 40, array_settle 30, shift_register 20, model 10, the others 30), agree at 19.9 to 21.0 and array_settle at 14.8 to 15.2 CPU minutes a run went over in this run, where they took 10.4 to 10.8 and 8.3 to 8.6 in the run of b6a1e29, and every other bench stayed under; signoff/pending holds the two. The flow took 7.7 CPU minutes on two threads against its 20, and the model and logic runs in Icarus 3.8 CPU minutes in all. The comparator's mismatch samples take 11 transients each, against 55 at a corner.
+The table below gives each bench's CPU time in the run of b5147d2, from the kernel's process accounting of every ngspice process, matched to its run folder by its start and end. Against half of each bench's minutes (run and agree 40, array_settle 30, shift_register 20, model 10, the others 30), agree at 20.0 to 20.6 and array_settle at 14.0 to 15.3 CPU minutes a run went over in this run, where they took 10.4 to 10.8 and 8.3 to 8.6 in the run of b6a1e29, and every other bench stayed under; signoff/pending holds the two. The flow took 7.6 CPU minutes on two threads against its 20, and the model and logic runs in Icarus 3.6 CPU minutes in all. The comparator's mismatch samples take 11 transients each, against 55 at a corner.
 
 | Bench | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| agree | 3 corners | 19.9 to 21.0 | 61.3 |
-| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.7 to 2.8 | 47.3 |
-| array_settle | 3 corners | 14.8 to 15.2 | 44.9 |
-| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 3.8 to 5.4 | 38.8 |
-| run | 3 corners | 12.2 to 12.4 | 36.8 |
-| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 2.6 to 3.5 | 26.1 |
-| shift_register | 3 corners | 7.1 to 7.6 | 22.2 |
-| comparator | 3 corners, 16 samples | 0.1 to 1.8 | 8.7 |
-| bias | 3 corners, 8 samples | 0.5 to 0.6 | 5.7 |
+| agree | 3 corners | 20.0 to 20.6 | 61.1 |
+| model | 40 samples, 1 nominal, 1 nominal under the fault | 0.5 to 2.8 | 44.1 |
+| array_settle | 3 corners | 14.0 to 15.3 | 43.6 |
+| trim | 8 samples at tt, 1 at ss with REFN = 0 V | 3.4 to 5.2 | 36.1 |
+| run | 3 corners | 11.0 to 11.3 | 33.4 |
+| array_inl | 3 corners, 3 under the fault, 3 in signoff/array.toml | 2.2 to 3.8 | 26.0 |
+| shift_register | 3 corners | 7.9 to 8.3 | 24.4 |
+| comparator | 3 corners, 16 samples | 0.1 to 1.7 | 7.0 |
+| bias | 3 corners, 8 samples | 0.5 to 0.6 | 6.0 |
 | noise | 3 corners | 0.2 to 0.3 | 0.8 |
-| flow | 1, on two threads | 7.7 | 7.7 |
-| Total of ngspice and the flow | | | 300.4 |
+| flow | 1, on two threads | 7.6 | 7.6 |
+| Total of ngspice and the flow | | | 290.2 |
 
 ## 10 Files
 
