@@ -27,7 +27,7 @@ rt1    t1    code0 1k
 rt2    t2    code0 1k
 rt3    t3    code0 1k
 rt4    t4    code4 1k
-xbias  iref  t0    t1    t2    t3    t4    vbn   vbc   vddb  0     ramp_bias
+xbias  iref  t0    t1    t2    t3    t4    vbn   vbc   vbd   vddb  0     ramp_bias
 
 * ------------------------------------------------------------------------------
 * Array, fraction code 0, host load
@@ -46,7 +46,7 @@ xarray outp  outn
 + on on on on on on on on on on on on on on on on
 + on on on on on on on on on on on on on on on on
 + on on on on on on on on on on on on on on on on
-+ f0    f1    f2    vbn   vbc   vdda  0     ramp_array
++ f0    f1    f2    vbn   vbc   vbd   vdda  0     ramp_array
 xload  outp  outn  vdda  0     ramp_load
 cloadp outp  0     1p
 cloadn outn  0     1p

@@ -18,7 +18,7 @@ rt1    t1    0     1k
 rt2    t2    0     1k
 rt3    t3    0     1k
 rt4    t4    vdd   1k
-xbias  iref  t0    t1    t2    t3    t4    vbn   vbc   vdd   0     ramp_bias
+xbias  iref  t0    t1    t2    t3    t4    vbn   vbc   vbd   vdd   0     ramp_bias
 
 * ------------------------------------------------------------------------------
 * Array at count 32, fraction code 0, host load
@@ -90,7 +90,7 @@ ron63  on63  0     1k
 rf0    f0    0     1k
 rf1    f1    0     1k
 rf2    f2    0     1k
-xarray outp outn on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47 on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63 f0 f1 f2 vbn vbc vdd 0 ramp_array
+xarray outp outn on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47 on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63 f0 f1 f2 vbn vbc vbd vdd 0 ramp_array
 xload  outp  outn  vdd   0     ramp_load
 cloadp outp  0     1p
 cloadn outn  0     1p

@@ -63,7 +63,7 @@ def deck(header, netlist, vdd, trim_code):
                      f" || v(tsel) > {TRIM_BITS + 0.5} && {trim_code >> bit & 1})")
         lines.append(f"rt{bit}    t{bit}    ts{bit}   1k")
     lines += [
-        "xbias  iref  t0    t1    t2    t3    t4    vbn   vbc   vdd   0     ramp_bias",
+        "xbias  iref  t0    t1    t2    t3    t4    vbn   vbc   vbd   vdd   0     ramp_bias",
         "",
         "* outputs held, one cell on at a time, all on above 99",
         f"voutp  outp  0     {v_char}",
@@ -75,7 +75,7 @@ def deck(header, netlist, vdd, trim_code):
         lines.append(f"b{name}  s{name}  0  v = {vdd} * max(abs(v(sel) - {position}) < 0.5, v(sel) > 99)")
         lines.append(f"r{name}  {name}  s{name}  1k")
     lines += [
-        "xarray outp outn " + " ".join(inputs) + " vbn vbc vdd 0 ramp_array",
+        "xarray outp outn " + " ".join(inputs) + " vbn vbc vbd vdd 0 ramp_array",
         "",
         "* loads at half the full-scale current",
         "xload  lp    ln    vdd   0     ramp_load",

@@ -156,7 +156,7 @@ def settle_deck(header, netlist, vdd, trim_code, fraction, first_cell):
     for bit in range(3):
         lines.append(f"rf{bit}    f{bit}    {'vdd' if fraction >> bit & 1 else '0'}   1k")
     lines += [
-        "xbias  iref  t0    t1    t2    t3    t4    vbn   vbc   vdd   0     ramp_bias",
+        "xbias  iref  t0    t1    t2    t3    t4    vbn   vbc   vbd   vdd   0     ramp_bias",
         "",
         "* clock and one ring unit, reset and set as the ring is",
         f"vclk   clk_s 0     pulse(0 {vdd} 25n {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
@@ -191,7 +191,7 @@ def settle_deck(header, netlist, vdd, trim_code, fraction, first_cell):
     lines += [
         "",
         "* array, loads, host load and the comparator",
-        "xarray outp outn " + " ".join(inputs) + " f0 f1 f2 vbn vbc vdd 0 ramp_array",
+        "xarray outp outn " + " ".join(inputs) + " f0 f1 f2 vbn vbc vbd vdd 0 ramp_array",
         "xload  outp  outn  vdd   0     ramp_load",
         f"cloadp outp  0     {HOST_LOAD}",
         f"cloadn outn  0     {HOST_LOAD}",

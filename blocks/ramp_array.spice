@@ -12,7 +12,7 @@
 + on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31
 + on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47
 + on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63
-+ f0 f1 f2 vbn vbc vdd vss
++ f0 f1 f2 vbn vbc vbd vdd vss
 
 * ------------------------------------------------------------------------------
 * Unit cells
@@ -85,7 +85,7 @@ xu63   outp  outn  on63  vbn   vbc   vdd   vss   ramp_unit
 * ------------------------------------------------------------------------------
 * Fraction cells
 * ------------------------------------------------------------------------------
-xfr    outp  outn  f0    f1    f2    vbn   vbc   vdd   vss   ramp_fraction
+xfr    outp  outn  f0    f1    f2    vbn   vbd   vdd   vss   ramp_fraction
 
 * ------------------------------------------------------------------------------
 * Dummy ring

@@ -1,11 +1,11 @@
 * ==============================================================================
-* ramp_fraction.spice    1/8, 1/4 and 1/2 unit cells
+* ramp_fraction.spice    1/8, 1/4 and 1/2 unit cells from a current divider
 * ==============================================================================
 
-.subckt ramp_fraction outp outn f0 f1 f2 vbn vbc vdd vss
+.subckt ramp_fraction outp outn f0 f1 f2 vbn vbd vdd vss
 
 * ------------------------------------------------------------------------------
-* Half cell (f2)
+* Half cell steering (f2)
 * ------------------------------------------------------------------------------
 xmpi2  fbar2 f2    vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; same as unit input inverter, widened with it
 xmni2  fbar2 f2    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
@@ -19,13 +19,9 @@ xmnn2a fd2   fbar2 sn2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.121
 xmnn2b sn2   fb2   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it, fed-back gate at vss
 xmsn2  outn  fd2   cs2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
 xmsp2  outp  fb2   cs2   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
-xmc2   cs2   vbc   x2    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit cascode
-* two unit sources in series make one of twice the length
-xms2a  x2    vbn   s2a   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, two in series
-xms2b  s2a   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, two in series
 
 * ------------------------------------------------------------------------------
-* Quarter cell (f1)
+* Quarter cell steering (f1)
 * ------------------------------------------------------------------------------
 xmpi1  fbar1 f1    vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; same as unit input inverter, widened with it
 xmni1  fbar1 f1    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
@@ -39,14 +35,9 @@ xmnn1a fd1   fbar1 sn1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.121
 xmnn1b sn1   fb1   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it, fed-back gate at vss
 xmsn1  outn  fd1   cs1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
 xmsp1  outp  fb1   cs1   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
-xmc1   cs1   vbc   x1    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit cascode
-xms1a  x1    vbn   s1a   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, four in series
-xms1b  s1a   vbn   s1b   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, four in series
-xms1c  s1b   vbn   s1c   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, four in series
-xms1d  s1c   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, four in series
 
 * ------------------------------------------------------------------------------
-* Eighth cell (f0)
+* Eighth cell steering (f0)
 * ------------------------------------------------------------------------------
 xmpi0  fbar0 f0    vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   ; same as unit input inverter, widened with it
 xmni0  fbar0 f0    vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; same as unit input inverter
@@ -60,14 +51,27 @@ xmnn0a fd0   fbar0 sn0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.121
 xmnn0b sn0   fb0   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.4   ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit NAND stack, lengthened with it, fed-back gate at vss
 xmsn0  outn  fd0   cs0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
 xmsp0  outp  fb0   cs0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
-xmc0   cs0   vbc   x0    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit cascode
-xms0a  x0    vbn   s0a   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
-xms0b  s0a   vbn   s0b   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
-xms0c  s0b   vbn   s0c   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
-xms0d  s0c   vbn   s0d   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
-xms0e  s0d   vbn   s0e   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
-xms0f  s0e   vbn   s0f   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
-xms0g  s0f   vbn   s0g   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
-xms0h  s0g   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit source, eight in series
+
+* ------------------------------------------------------------------------------
+* Source and divider
+* ------------------------------------------------------------------------------
+* Eight exact unit sources feed 128 equal devices of I_u / 16 on one source
+* node. Identical parallel devices divide exactly, where stacked sources lost
+* 5 % to 12 % to body effect. The divider gates sit on vbd, a line of their
+* own, so that their 5 pF stays off vbc. At L = 16 the divider device runs at
+* the unit cascode's current density, and vbd sits 33 mV below vbc, which
+* puts xd at the unit source's drain at tt, and within 31 mV of it at the
+* corners and crossings.
+xms    xd    vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=8    mult=8     ; eight unit sources, scale sigma 1.1 %
+xmd2   cs2   vbd   xd    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=16    ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=8    mult=8     ; half, 8 of 128, sigma 0.64 % of a unit
+xmd1   cs1   vbd   xd    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=16    ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=4    mult=4     ; quarter, 4 of 128
+xmd0   cs0   vbd   xd    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=16    ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=2    mult=2     ; eighth, 2 of 128
+xmd16  dump  vbd   xd    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=16    ad=0.1218  as=0.1218  pd=1.42  ps=1.42                     ; sixteenth, dumped until the fine mode
+xmdd   dump  vbd   xd    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=16    ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=113  mult=113   ; the remaining 113
+
+* The dump follower carries 7.1 I_u in 14 copies of the steering switch, the
+* half cell's current density, so the dumped drains sit at the half cell's
+* common source.
+xmdf   vdd   vdd   dump  vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=14                ; 14 unit switches
 
 .ends ramp_fraction

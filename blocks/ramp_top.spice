@@ -52,11 +52,11 @@ xarray outp outn
 + q40 q41 q42 q43 q44 q45 q46 q47
 + q48 q49 q50 q51 q52 q53 q54 q55
 + q56 q57 q58 q59 q60 q61 q62 q63
-+ f0 f1 f2 vbn vbc supply vss ramp_array
++ f0 f1 f2 vbn vbc vbd supply vss ramp_array
 
 xload outp outn supply vss ramp_load
 
-xbias iref t0 t1 t2 t3 t4 vbn vbc supply vss ramp_bias
+xbias iref t0 t1 t2 t3 t4 vbn vbc vbd supply vss ramp_bias
 
 * ------------------------------------------------------------------------------
 * Range comparator
