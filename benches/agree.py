@@ -280,6 +280,8 @@ def main():
     print(f"level0_error_lsb = {(predicted[0] - measured[0]) / lsb:.4f}")
     print(f"worst_count = {count}")
     print(f"max_error_lsb = {error:.4f}")
+    for name, value in ramp_cells.fraction_figures(parameters).items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

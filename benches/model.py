@@ -105,6 +105,8 @@ def main():
     print(f"inl_error_lsb = {max(full):.4f}")
     print(f"inl_error_single_lsb = {max(single):.4f}")
     print(f"spread_ratio = {host_adc.spread_ratio(levels, cells):.4f}")
+    for name, value in ramp_cells.fraction_figures(parameters).items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

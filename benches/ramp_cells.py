@@ -191,6 +191,21 @@ def characterise(directory, header, netlist, vdd, trim_code=16):
     return parameters
 
 
+def fraction_figures(parameters):
+    """The fraction weights against the mean unit, in % of a unit, and the
+    block's scale, the sum of the three against 7/8 of the mean unit, in %."""
+    unit = np.mean([parameters[f"cell{cell}"] for cell in range(UNITS)])
+    weights = [parameters[f"frac{bit}"] / unit for bit in range(FRACTIONS)]
+    errors = [100 * (weight - 2 ** bit / 8) for bit, weight in enumerate(weights)]
+    return {
+        "frac_eighth_error_pct": errors[0],
+        "frac_quarter_error_pct": errors[1],
+        "frac_half_error_pct": errors[2],
+        "frac_weight_error_pct": max(abs(error) for error in errors),
+        "frac_scale_error_pct": 100 * (sum(weights) / (1 - 1 / 2 ** FRACTIONS) - 1),
+    }
+
+
 def write_parameters(path, parameters):
     with open(path, "w") as handle:
         for key, value in parameters.items():

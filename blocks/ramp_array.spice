@@ -6,6 +6,7 @@
 * its LVS needs their subcircuits.
 .include ramp_unit.spice
 .include ramp_fraction.spice
+.include ramp_divider.spice
 
 .subckt ramp_array outp outn
 + on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15

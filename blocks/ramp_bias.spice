@@ -87,16 +87,10 @@ xmsr   xr    vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.121
 * against some 240 fF of drawn wiring on each. Keep rcas at 34 kOhm and the
 * replica at nine units, because with 51 kOhm and six units that recovery
 * took about 22 ns and left 0.16 LSB at the 70 ns read of the extracted
-* array at ff_1v98_85C.
-xrcasa vbc   vtap  vss   sky130_fd_pr__res_high_po  w=0.35  l=2.0    ; 2.9 kOhm of rcas, 33 mV at tt
-xrcasb vtap  vbn   vss   sky130_fd_pr__res_high_po  w=0.35  l=29.68  ; the other 29.8 kOhm
-
-* ------------------------------------------------------------------------------
-* Divider gate line
-* ------------------------------------------------------------------------------
-* vbd is taken from a tap of rcas about 33 mV below vbc, through a resistor
-* that keeps the divider's 5 pF of gates off vbc on the time scale of a step.
-* It settles in about 0.1 us, well before the search.
-xriso  vtap  vbd   vss   sky130_fd_pr__res_high_po  w=0.35  l=9.3    ; 10 kOhm
+* array at ff_1v98_85C. vbd, a tap 33 mV below vbc, sets the fraction
+* divider's gate line through a buffer in the array, and loads rcas with a
+* gate alone.
+xrcasa vbc   vbd   vss   sky130_fd_pr__res_high_po  w=0.35  l=2.0    ; 2.9 kOhm of rcas, 33 mV at tt
+xrcasb vbd   vbn   vss   sky130_fd_pr__res_high_po  w=0.35  l=29.68  ; the other 29.8 kOhm
 
 .ends ramp_bias

@@ -53,25 +53,9 @@ xmsn0  outn  fd0   cs0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.121
 xmsp0  outp  fb0   cs0   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  ; unit steering switch
 
 * ------------------------------------------------------------------------------
-* Source and divider
+* Divider and its gate line
 * ------------------------------------------------------------------------------
-* Eight exact unit sources feed 128 equal devices of I_u / 16 on one source
-* node. Identical parallel devices divide exactly, where stacked sources lost
-* 5 % to 12 % to body effect. The divider gates sit on vbd, a line of their
-* own, so that their 5 pF stays off vbc. At L = 16 the divider device runs at
-* the unit cascode's current density, and vbd sits 33 mV below vbc, which
-* puts xd at the unit source's drain at tt, and within 31 mV of it at the
-* corners and crossings.
-xms    xd    vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=8    mult=8     ; eight unit sources, scale sigma 1.1 %
-xmd2   cs2   vbd   xd    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=16    ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=8    mult=8     ; half, 8 of 128, sigma 0.64 % of a unit
-xmd1   cs1   vbd   xd    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=16    ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=4    mult=4     ; quarter, 4 of 128
-xmd0   cs0   vbd   xd    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=16    ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=2    mult=2     ; eighth, 2 of 128
-xmd16  dump  vbd   xd    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=16    ad=0.1218  as=0.1218  pd=1.42  ps=1.42                     ; sixteenth, dumped until the fine mode
-xmdd   dump  vbd   xd    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=16    ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=113  mult=113   ; the remaining 113
-
-* The dump follower carries 7.1 I_u in 14 copies of the steering switch, the
-* half cell's current density, so the dumped drains sit at the half cell's
-* common source.
-xmdf   vdd   vdd   dump  vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=14                ; 14 unit switches
+xdiv   cs2   cs1   cs0   vdiv  vbn   vdd   vss   ramp_divider
+xbuf   vbd   vdiv  vdiv  vbn   vdd   vss   ramp_divider_buffer
 
 .ends ramp_fraction
