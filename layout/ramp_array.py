@@ -61,6 +61,31 @@ X_STACK    = 6.70
 NAND_L     = 0.4
 ON_TRACKS  = [0.45 + 0.62 * k for k in range(8)]
 
+# ------------------------------------------------------------------------------
+# Fraction block
+# ------------------------------------------------------------------------------
+# Under the ring lie a row of steering cells and dump followers, the divider's
+# tracks, one row of upright divider devices, the sources and a tap row, with y
+# from the row's lower edge. The row's cells are ten divider pitches wide, so
+# that each drop from the row lands on a drain column. The dump cells drop
+# three pitches left of where a steering cell's common source drops.
+PITCH          = 0.69
+FRACTION_WIDTH = 10 * PITCH
+DIVIDER_L      = 16.0
+Y_CS           = (-1.10, -0.70, -0.30)
+Y_DUMP         = -1.50
+Y_DIVIDER      = -18.53
+Y_SOURCES      = -19.24
+Y_BIAS         = -20.05
+Y_TAP          = -20.70
+Y_BOTTOM       = -21.60
+X_DROP         = 5.47 - 3 * PITCH
+
+# Offsets of the common-source devices from the divider's centre, as pairs
+# (63 - d, 64 + d) of its 128 columns. Dump devices fill the rest. The
+# steering cells stand over columns 56, 66 and 76, one of their own each.
+CENTROID = {0: (7,), 1: (2, 10), 2: (0, 4, 8, 12)}
+
 
 # ------------------------------------------------------------------------------
 # Shapes
@@ -138,12 +163,24 @@ def label(cell, layer, text, x, y):
 # ------------------------------------------------------------------------------
 # Sites
 # ------------------------------------------------------------------------------
-def site_frame(cell, width):
+def substrate_tap(cell, width, y, passes=()):
+    """Tap row under a vss rail. Local interconnect columns cross it at the
+    passes, where its own li and contacts leave a gap."""
+    box(cell, "tap", 0.20, y - 0.205, width - 0.20, y + 0.205)
+    box(cell, "psdm", 0, y - 0.33, width, y + 0.33)
+    edges = [0.20] + [edge for x in sorted(passes) for edge in (x - 0.255, x + 0.255)] + [width - 0.20]
+    for left, right in zip(edges[::2], edges[1::2]):
+        box(cell, "li", left, y - 0.15, right, y + 0.15)
+    box(cell, "met1", 0, y - RAIL / 2, width, y + RAIL / 2)
+    for x in numpy.arange(0.60, width - 0.5, 0.60):
+        if all(abs(x - other) > 0.45 for other in passes):
+            square(cell, "licon", x, y, 0.085)
+            square(cell, "mcon", x, y, 0.085)
+
+
+def site_frame(cell, width, passes=()):
     # substrate tap under the vss rail
-    box(cell, "tap", 0.20, Y_VSS - 0.205, width - 0.20, Y_VSS + 0.205)
-    box(cell, "psdm", 0, Y_VSS - 0.33, width, Y_VSS + 0.33)
-    box(cell, "li", 0.20, Y_VSS - 0.15, width - 0.20, Y_VSS + 0.15)
-    box(cell, "met1", 0, Y_VSS - RAIL / 2, width, Y_VSS + RAIL / 2)
+    substrate_tap(cell, width, Y_VSS, passes)
 
     # vss shields beside the bias lines and a vss plate over them
     for y in Y_SHIELD:
@@ -159,38 +196,39 @@ def site_frame(cell, width):
     box(cell, "nwell", 0, Y_PMOS - 0.18, width, Y_NTAP + 0.59)
     box(cell, "li", 0.20, Y_VDD - 0.15, width - 0.20, Y_VDD + 0.15)
     box(cell, "met1", 0, Y_VDD - RAIL / 2, width, Y_VDD + RAIL / 2)
-
-    # tap contacts up to the rails
     for x in numpy.arange(0.60, width - 0.5, 0.60):
-        for y in (Y_VSS, Y_VDD):
-            square(cell, "licon", x, y, 0.085)
-            square(cell, "mcon", x, y, 0.085)
+        square(cell, "licon", x, Y_VDD, 0.085)
+        square(cell, "mcon", x, Y_VDD, 0.085)
 
     # implants run through every site
     box(cell, "nsdm", 0, Y_NMOS - 0.125, width, Y_NMOS + 0.42 + 0.125)
     box(cell, "psdm", 0, Y_PMOS - 0.125, width, Y_PMOS + PMOS_W + 0.125)
 
 
-def steering_and_stack(cell, sources, tie=False):
+def steering(cell):
+    """Steering pair with its gate pads. Returns the contacts (outn, cs, outp)
+    and the gate spans."""
+    steer, gates, _ = strip(cell, X_STEER, Y_NMOS, 0.42, [("c",), ("g", 0.5), ("c",), ("g", 0.5), ("c",)])
+    for left, right in gates:
+        poly_contact(cell, (left + right) / 2, Y_GATE_TOP)
+    return steer, gates
+
+
+def steering_and_stack(cell, tie=False):
     y_mid = Y_NMOS + 0.21
-    steer, steer_gates, _ = strip(cell, X_STEER, Y_NMOS, 0.42,
-                                  [("c",), ("g", 0.5), ("c",), ("g", 0.5), ("c",)])
+    steer, steer_gates = steering(cell)
 
     # The cascode source (x) is contacted in every cell, although only the
     # dummies wire it, so that units and dummies have the same diffusion.
-    # Longer sources are unit sources in series, as in the schematic.
-    stack_parts = [("c",), ("g", 1.0), ("c",)] + [("g", SOURCE_L), ("n",)] * (sources - 1) + [("g", SOURCE_L), ("c",)]
-    stack, stack_gates, stack_end = strip(cell, X_STACK, Y_NMOS, 0.42, stack_parts)
+    stack, stack_gates, stack_end = strip(cell, X_STACK, Y_NMOS, 0.42,
+                                          [("c",), ("g", 1.0), ("c",), ("g", SOURCE_L), ("c",)])
 
-    # switch gates above, cascode and source gates below
+    # cascode and source gates below
     y_pad = Y_NMOS - 0.275
-    for left, right in steer_gates:
-        poly_contact(cell, (left + right) / 2, Y_GATE_TOP)
     for left, right in stack_gates:
         box(cell, "poly", left, y_pad - 0.165, right, Y_NMOS)
     cascode = sum(stack_gates[0]) / 2
     source = sum(stack_gates[1]) / 2
-    box(cell, "poly", stack_gates[1][0], y_pad - 0.165, stack_gates[-1][1], y_pad + 0.165)
     poly_contact(cell, cascode, y_pad)
     poly_contact(cell, source, y_pad)
 
@@ -301,24 +339,77 @@ def driver(cell, steer_gates):
     box(cell, "met1", ondrv_p - 0.13, Y_GATE_TOP, ondrv_p + 0.13, y_pmid)
 
 
-def current_cell(name, sources):
-    cell = gdstk.Cell(name)
-    width = WIDTH + (sources - 1) * (SOURCE_L + SERIES_GAP)
-    site_frame(cell, width)
-    driver(cell, steering_and_stack(cell, sources))
-
+def vdd_plate(cell, width):
     # The on inputs of lower rows cross a unit on metal 3. A vdd plate on
     # metal 2 keeps them off the driver, the switch gates and the common source.
-    box(cell, "met2", 0, Y_PLATE, X_STACK + 0.45, Y_VDD + RAIL / 2)
-    for x in numpy.arange(0.60, X_STACK + 0.3, 0.60):
+    box(cell, "met2", 0, Y_PLATE, width, Y_VDD + RAIL / 2)
+    for x in numpy.arange(0.60, width - 0.15, 0.60):
         square(cell, "via", x, Y_VDD, 0.075)
-    return cell, width
+
+
+def current_cell(name):
+    cell = gdstk.Cell(name)
+    site_frame(cell, WIDTH)
+    driver(cell, steering_and_stack(cell))
+    vdd_plate(cell, X_STACK + 0.45)
+    return cell
 
 
 def dummy_cell():
     cell = gdstk.Cell("ramp_dummy")
     site_frame(cell, WIDTH)
-    steering_and_stack(cell, 1, tie=True)
+    steering_and_stack(cell, tie=True)
+    return cell
+
+
+def fraction_cell():
+    """Driver and steering pair of a unit. The common source drops through
+    the tap row into the drain of a divider device of its own."""
+    cell = gdstk.Cell("ramp_fraction_cell")
+    y_mid = Y_NMOS + 0.21
+    (outn, cs, outp), gates = steering(cell)
+    site_frame(cell, FRACTION_WIDTH, passes=[cs])
+    driver(cell, gates)
+    vdd_plate(cell, FRACTION_WIDTH)
+
+    column(cell, outn, Y_OUTN - 0.085, y_mid)
+    column(cell, outp, Y_OUTP - 0.085, y_mid)
+    mcon(cell, outn, Y_OUTN)
+    mcon(cell, outp, Y_OUTP)
+    column(cell, cs, 0, y_mid)
+    return cell, (outn, cs, outp)
+
+
+def dump_cell():
+    """Seven dump followers, copies of the steering switch with gate and
+    drain at vdd. Their sources join under the strip and drop into the drain
+    of a dump device."""
+    cell = gdstk.Cell("ramp_dump")
+    y_mid = Y_NMOS + 0.21
+    contacts, gates, _ = strip(cell, X_DRIVER, Y_NMOS, 0.42, [("c",)] + [("g", 0.5), ("c",)] * 7)
+    site_frame(cell, FRACTION_WIDTH, passes=[X_DROP])
+    vdd_plate(cell, FRACTION_WIDTH)
+
+    # gates and drains up to the vdd rail
+    for left, right in gates:
+        poly_contact(cell, (left + right) / 2, Y_GATE_TOP)
+    box(cell, "li", contacts[0] - 0.085, Y_GATE_TOP - 0.085, gates[-1][1], Y_GATE_TOP + 0.085)
+    for x in contacts[::2]:
+        column(cell, x, y_mid, Y_VDD)
+
+    # sources down to the dump drop
+    dump = contacts[1::2]
+    for x in dump:
+        column(cell, x, Y_JUMP - 0.085, y_mid)
+    box(cell, "li", dump[0] - 0.085, Y_JUMP - 0.085, dump[-1] + 0.085, Y_JUMP + 0.085)
+    column(cell, X_DROP, 0, Y_JUMP)
+    return cell
+
+
+def divider_device():
+    """One divider device, drawn along x and placed turned upright."""
+    cell = gdstk.Cell("ramp_divider_device")
+    strip(cell, 0, -0.42, 0.42, [("c",), ("g", DIVIDER_L), ("c",)])
     return cell
 
 
@@ -371,11 +462,114 @@ def choose_order(restarts=4, trials=20000):
 
 
 # ------------------------------------------------------------------------------
+# Divider
+# ------------------------------------------------------------------------------
+def divider_nets():
+    nets = ["dump"] * 128
+    for bit, offsets in CENTROID.items():
+        for offset in offsets:
+            nets[63 - offset] = nets[64 + offset] = f"cs{bit}"
+    return nets
+
+
+def divider_block(library, first, drops):
+    """Everything under the fraction row. first is the x of the first divider
+    column, and drops maps the x of each drop from the row to its net."""
+    cell = gdstk.Cell("ramp_divider")
+    device = divider_device()
+    library.add(cell, device)
+    nets = divider_nets()
+    columns = [snap(first + PITCH * k) for k in range(128)]
+    last = columns[-1]
+    reach = 0.21 + 0.19 + 0.085
+    spacing = reach + 0.165 + 0.21 + 0.34
+    dummies = [snap(first - spacing), snap(last + spacing)]
+    y_source = Y_DIVIDER + 0.145
+    y_drain = Y_DIVIDER + 0.29 + DIVIDER_L + 0.145
+    y_gate = (Y_DIVIDER + 0.29, Y_DIVIDER + 0.29 + DIVIDER_L)
+    y_mid = sum(y_gate) / 2
+    y_contacts = [y_mid + 0.5 * k for k in range(-2, 3)]
+
+    # One row of upright devices under a common gate, with a dummy at each end
+    # whose own gate lies 0.21 beyond it
+    for x in columns + dummies:
+        cell.add(gdstk.Reference(device, (x - 0.21, Y_DIVIDER), rotation=numpy.pi / 2))
+    box(cell, "poly", first - reach - 0.165, y_gate[0], last + reach + 0.165, y_gate[1])
+    box(cell, "nsdm", dummies[0] - 0.335, Y_DIVIDER - 0.125, dummies[1] + 0.335, y_gate[1] + 0.415)
+
+    # Gate contacts 0.19 from the diffusion, at both ends of the common gate
+    # and on the outer sides of the dummies' gates
+    for x in (first - reach, last + reach, dummies[0] - reach, dummies[1] + reach):
+        box(cell, "poly", x - 0.165, y_contacts[0] - 0.165, x + 0.165, y_contacts[-1] + 0.165)
+        box(cell, "npc", x - 0.185, y_contacts[0] - 0.185, x + 0.185, y_contacts[-1] + 0.185)
+        for y in y_contacts:
+            square(cell, "licon", x, y, 0.085)
+        box(cell, "li", x - 0.085, y_contacts[0] - 0.165, x + 0.085, y_contacts[-1] + 0.165)
+
+    # dummies tied to the tap row
+    for x, side in ((dummies[0], -1), (dummies[1], 1)):
+        box(cell, "li", x + side * (reach + 0.085), y_source - 0.085, x - side * 0.17, y_drain + 0.085)
+        column(cell, x, Y_TAP, y_source)
+
+    # vbd from the left end of the gate
+    mcon(cell, first - reach, y_mid, long_x=False)
+    box(cell, "met1", 0, y_mid - TRACK / 2, first - reach, y_mid + TRACK / 2)
+
+    # drains up to their tracks, and straight up to the row under a drop
+    tracks = {"dump": Y_DUMP, "cs0": Y_CS[0], "cs1": Y_CS[1], "cs2": Y_CS[2]}
+    assert set(drops) <= set(columns)
+    for x, net in zip(columns, nets):
+        assert drops.get(x, net) == net
+        column(cell, x, y_drain, 0 if x in drops else tracks[net] + 0.085)
+        mcon(cell, x, tracks[net])
+    for net, y in tracks.items():
+        points = [x for x, other in zip(columns, nets) if other == net]
+        box(cell, "met1", min(points) - 0.145, y - TRACK / 2, max(points) + 0.145, y + TRACK / 2)
+
+    # common source xd on li and metal 1
+    box(cell, "li", first - 0.17, y_source - 0.085, last + 0.17, y_source + 0.085)
+    box(cell, "met1", first - 0.145, y_source - TRACK / 2, last + 0.145, y_source + TRACK / 2)
+    for x in columns:
+        square(cell, "mcon", x, y_source, 0.085)
+
+    # Eight sources in one strip under the centre, with a dummy gate at each
+    # end. Contacts alternate between vss and xd, and both dummies lie
+    # between vss contacts.
+    length = 2 * 0.29 + 9 * 0.34 + 10 * SOURCE_L
+    start = snap((first + last - length) / 2)
+    contacts, gates, end = strip(cell, start, Y_SOURCES, 0.42, [("c",)] + [("g", SOURCE_L), ("c",)] * 10)
+    box(cell, "nsdm", start - 0.125, Y_SOURCES - 0.125, end + 0.125, Y_DIVIDER)
+    y_strip = Y_SOURCES + 0.21
+    drains = contacts[2:9:2]
+    for x in contacts:
+        if x in drains:
+            column(cell, x, y_strip, y_source)
+        else:
+            column(cell, x, Y_TAP, y_strip)
+
+    # source gates to vbn, dummy gates to vss
+    y_pad = Y_SOURCES - 0.275
+    for left, right in gates:
+        box(cell, "poly", left, y_pad - 0.165, right, Y_SOURCES)
+        poly_contact(cell, (left + right) / 2, y_pad)
+    box(cell, "poly", gates[1][0], y_pad - 0.165, gates[8][1], y_pad + 0.165)
+    for left, right in gates[1:9]:
+        column(cell, (left + right) / 2, Y_BIAS - 0.085, y_pad)
+        mcon(cell, (left + right) / 2, Y_BIAS)
+    for left, right in (gates[0], gates[-1]):
+        column(cell, (left + right) / 2, Y_TAP, y_pad)
+    box(cell, "met1", 0, Y_BIAS - TRACK / 2, sum(gates[8]) / 2 + 0.145, Y_BIAS + TRACK / 2)
+
+    substrate_tap(cell, COLUMNS * WIDTH, Y_TAP)
+    return cell, y_mid
+
+
+# ------------------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------------------
 def array(library, order):
     # units inside a ring of dummies, each on input on its own track to the top
-    unit, _ = current_cell("ramp_unit", 1)
+    unit = current_cell("ramp_unit")
     dummy = dummy_cell()
     library.add(unit, dummy)
     top = gdstk.Cell("ramp_array")
@@ -394,50 +588,80 @@ def array(library, order):
             box(top, "met3", x - 0.15, row * HEIGHT + Y_ON, x + 0.15, ROWS * HEIGHT)
             label(top, "label3", f"on{ring}", x, ROWS * HEIGHT - 0.2)
 
-    # fraction cells below the ring, 1/8 at the left, inputs to the bottom edge
-    x = 0.0
-    for bit, sources in enumerate((8, 4, 2)):
-        cell, width = current_cell(f"ramp_fraction_{sources}", sources)
-        library.add(cell)
+    # Fraction row under the ring: 1/8, 1/4 and 1/2 between two dump cells,
+    # centred, with filler at both sides
+    right_edge = COLUMNS * WIDTH
+    fraction, (outn, cs, outp) = fraction_cell()
+    dump = dump_cell()
+    filler = gdstk.Cell("ramp_filler")
+    filler_width = (right_edge - 5 * FRACTION_WIDTH) / 2
+    site_frame(filler, filler_width)
+    library.add(fraction, dump, filler)
+    row = [filler, dump, fraction, fraction, fraction, dump, filler]
+    origins = [0] + [snap(filler_width + FRACTION_WIDTH * k) for k in range(6)]
+    for cell, x in zip(row, origins):
         top.add(gdstk.Reference(cell, (x, -HEIGHT)))
-        track = x + ON_TRACKS[0]
-        input_via(top, track, -HEIGHT + Y_ON)
-        box(top, "met3", track - 0.15, -HEIGHT - 0.6, track + 0.15, -HEIGHT + Y_ON)
-        label(top, "label3", f"f{bit}", track, -HEIGHT - 0.4)
-        x += width
-    fraction_end = x
-    right_edge = max(x, COLUMNS * WIDTH)
-    if x < COLUMNS * WIDTH:
-        filler = gdstk.Cell("ramp_filler")
-        site_frame(filler, COLUMNS * WIDTH - x)
-        library.add(filler)
-        top.add(gdstk.Reference(filler, (x, -HEIGHT)))
+    cells = origins[2:5]
+
+    # The f inputs turn right over the vss plate and run down to the lower
+    # edge beside the divider, so that they cross none of its tracks and
+    # neither vbn nor vbd.
+    bottom = -HEIGHT + Y_BOTTOM
+    for bit, x in enumerate(cells):
+        x_input = x + ON_TRACKS[0]
+        x_down = right_edge - ON_TRACKS[2 - bit]
+        y_over = -HEIGHT + Y_SHIELD[1] + 0.60 * bit
+        input_via(top, x_input, -HEIGHT + Y_ON)
+        box(top, "met3", x_input - 0.15, y_over - 0.15, x_input + 0.15, -HEIGHT + Y_ON)
+        box(top, "met3", x_input - 0.15, y_over - 0.15, x_down + 0.15, y_over + 0.15)
+        box(top, "met3", x_down - 0.15, bottom, x_down + 0.15, y_over + 0.15)
+        label(top, "label3", f"f{bit}", x_down, bottom + 0.2)
+
+    # divider block under the row, aligned to the common source drops
+    drops = {snap(x + cs): f"cs{bit}" for bit, x in enumerate(cells)}
+    drops.update({snap(origins[1] + X_DROP): "dump", snap(origins[5] + X_DROP): "dump"})
+    first = snap(cells[0] + cs - PITCH * (63 - CENTROID[0][0]))
+    block, y_vbd = divider_block(library, first, drops)
+    top.add(gdstk.Reference(block, (0, -HEIGHT)))
 
     # Spines at the sides. Bias and output straps stop at the last cell that
     # taps them and stay out of the dummy rows, to keep their capacitance down.
     # vss has a spine at each side, which cuts the IR drop along its rails to
-    # about a third.
-    bottom, top_edge = -HEIGHT - 0.6, ROWS * HEIGHT
+    # about a third. The rails, vbn and vbd reach the lower edge, and vbd
+    # takes the outp column under the fraction row.
     units_end = (COLUMNS - 1) * WIDTH
-    spines = [("vbn",  -1.0, Y_VBN,  STRAP),  ("vbc",  right_edge + 1.0, Y_VBC,  STRAP),
-              ("vss",  -2.0, Y_VSS,  RAIL),   ("vdd",  right_edge + 2.0, Y_VDD,  RAIL),
-              ("outp", -3.0, Y_OUTP, STRAP),  ("outn", right_edge + 3.0, Y_OUTN, STRAP),
-              ("vss",  right_edge + 4.0, Y_VSS, RAIL)]
-    for net, x, y_track, width in spines:
-        rail = net in ("vss", "vdd")
-        rows = range(-1, ROWS) if rail else range(-1, ROWS - 1)
-        box(top, "met2", x - 0.3, bottom, x + 0.3, top_edge if rail else (ROWS - 1) * HEIGHT)
+    strap_top = (ROWS - 1) * HEIGHT
+    units = [row * HEIGHT for row in range(1, ROWS - 1)]
+    rails = [row * HEIGHT for row in range(-1, ROWS)]
+    outp_end = cells[-1] + outp + 0.145
+    outn_start = cells[0] + outn - 0.145
+    spines = [
+        ("vbn",  -1.0,             STRAP, bottom, strap_top,
+         [(y + Y_VBN, units_end) for y in units] + [(-HEIGHT + Y_BIAS, 0)]),
+        ("vbc",  right_edge + 1.0, STRAP, HEIGHT + Y_VBC - 0.3, strap_top,
+         [(y + Y_VBC, WIDTH) for y in units]),
+        ("vss",  -2.0,             RAIL,  bottom, ROWS * HEIGHT,
+         [(y + Y_VSS, 0) for y in rails] + [(-HEIGHT + Y_TAP, 0)]),
+        ("vdd",  right_edge + 2.0, RAIL,  bottom, ROWS * HEIGHT,
+         [(y + Y_VDD, right_edge) for y in rails]),
+        ("outp", -3.0,             STRAP, -HEIGHT + Y_OUTP - 0.3, strap_top,
+         [(y + Y_OUTP, units_end) for y in units] + [(-HEIGHT + Y_OUTP, outp_end)]),
+        ("outn", right_edge + 3.0, STRAP, -HEIGHT + Y_OUTN - 0.3, strap_top,
+         [(y + Y_OUTN, WIDTH) for y in units] + [(-HEIGHT + Y_OUTN, outn_start)]),
+        ("vss",  right_edge + 4.0, RAIL,  bottom, ROWS * HEIGHT,
+         [(y + Y_VSS, right_edge) for y in rails] + [(-HEIGHT + Y_TAP, right_edge)]),
+        ("vbd",  -3.0,             STRAP, bottom, -HEIGHT + y_vbd + 0.3,
+         [(-HEIGHT + y_vbd, 0)]),
+    ]
+    for net, x, width, low, high, straps in spines:
+        box(top, "met2", x - 0.3, low, x + 0.3, high)
         if x < right_edge + 4.0:
-            label(top, "label2", net, x, bottom + 0.3)
-        for row in rows:
-            if row == 0 and not rail:
-                continue
-            y = row * HEIGHT + y_track
+            label(top, "label2", net, x, low + 0.3)
+        for y, end in straps:
             if x < 0:
-                start, end = x - 0.35, 0 if rail else (fraction_end if row < 0 else units_end)
+                box(top, "met1", x - 0.35, y - width / 2, end, y + width / 2)
             else:
-                start, end = right_edge if rail else (0 if row < 0 else WIDTH), x + 0.35
-            box(top, "met1", start, y - width / 2, end, y + width / 2)
+                box(top, "met1", end, y - width / 2, x + 0.35, y + width / 2)
             box(top, "met1", x - 0.35, y - 0.13, x + 0.35, y + 0.13)
             for offset in (-0.17, 0.17):
                 square(top, "via", x + offset, y, 0.075)
@@ -452,7 +676,7 @@ def main():
     library = gdstk.Library("ramp", unit=1e-6, precision=1e-9)
 
     if options.unit:
-        unit, _ = current_cell("ramp_unit", 1)
+        unit = current_cell("ramp_unit")
         for y in (Y_VBC, Y_VBN, Y_OUTP, Y_OUTN):
             box(unit, "met1", 0, y - STRAP / 2, WIDTH, y + STRAP / 2)
         for net, x, y in (("vss", 0.4, Y_VSS), ("vdd", 0.4, Y_VDD), ("vbn", 0.4, Y_VBN), ("vbc", 0.4, Y_VBC),
