@@ -362,6 +362,14 @@ def dummy_cell():
     return cell
 
 
+def shield_tie(cell, x):
+    # The row's shields and plate reach vss here, as a unit's reach it
+    # through its source column.
+    column(cell, x, Y_VSS - 0.15, Y_SHIELD[0] + 0.085)
+    for y in Y_SHIELD:
+        mcon(cell, x, y)
+
+
 def fraction_cell():
     """Driver and steering pair of a unit. The common source drops through
     the tap row into the drain of a divider device of its own."""
@@ -377,6 +385,7 @@ def fraction_cell():
     mcon(cell, outn, Y_OUTN)
     mcon(cell, outp, Y_OUTP)
     column(cell, cs, 0, y_mid)
+    shield_tie(cell, FRACTION_WIDTH - 0.15)
     return cell, (outn, cs, outp)
 
 
@@ -403,6 +412,7 @@ def dump_cell():
         column(cell, x, Y_JUMP - 0.085, y_mid)
     box(cell, "li", dump[0] - 0.085, Y_JUMP - 0.085, dump[-1] + 0.085, Y_JUMP + 0.085)
     column(cell, X_DROP, 0, Y_JUMP)
+    shield_tie(cell, FRACTION_WIDTH - 0.15)
     return cell
 
 
