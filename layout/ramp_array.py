@@ -11,7 +11,7 @@ LAYER = {
     "nwell": (64, 20), "diff":  (65, 20), "tap":  (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li":    (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via":   (68, 44), "met2":  (69, 20), "npc":  (95, 20), "nsdm": (93, 44),
-    "psdm":  (94, 20), "via2":  (69, 44), "met3": (70, 20),
+    "psdm":  (94, 20), "via2":  (69, 44), "met3": (70, 20), "lvtn": (125, 44),
     "label1": (68, 5), "label2": (69, 5), "label3": (70, 5),
 }
 
@@ -80,6 +80,17 @@ Y_BIAS         = -20.05
 Y_TAP          = -20.70
 Y_BOTTOM       = -21.60
 X_DROP         = 5.47 - 3 * PITCH
+
+# The divider gate buffer stands left of the divider's common gate, with the
+# input pair and the lvt mirror side by side on one pitch of gate bars. Its
+# tail lies above them, so that its vss reaches the fraction row's rail
+# without crossing vbn under the divider. The left spines stand clear of it.
+BUFFER_X   = -3.10
+Y_TAIL     = -5.32
+Y_PAIR     = -17.77
+MIRROR_W   = 1.26
+PAIR_BARS  = "AABBBBAA"
+X_SPINE    = BUFFER_X - 0.50
 
 # Offsets of the common-source devices from the divider's centre, as pairs
 # (63 - d, 64 + d) of its 128 columns. Dump devices fill the rest. The
@@ -154,6 +165,33 @@ def strip(cell, x0, y0, width, parts):
 
 def column(cell, x, y_from, y_to):
     box(cell, "li", x - 0.085, y_from, x + 0.085, y_to)
+
+
+def grid(cell, x0, y0, columns, width, lengths):
+    """Upright diffusion columns from (x0, y0) under horizontal gate bars of
+    the given lengths, bottom up, with contacts in every column of every row
+    between and beyond the bars. Returns the column centres, the row centres
+    and the bar spans."""
+    centres = [x0 + width / 2 + (width + 0.27) * k for k in range(columns)]
+    offsets = [0.0] if width < 0.8 else [-0.34, 0.0, 0.34]
+    rows, bars, y = [], [], y0
+    for index in range(len(lengths) + 1):
+        length = 0.29 if index in (0, len(lengths)) else 0.34
+        rows.append(y + length / 2)
+        y += length
+        if index < len(lengths):
+            bars.append((y, y + lengths[index]))
+            y += lengths[index]
+    for x in centres:
+        box(cell, "diff", x - width / 2, y0, x + width / 2, y)
+        for centre in rows:
+            for offset in offsets:
+                square(cell, "licon", x + offset, centre, 0.085)
+    return centres, rows, bars
+
+
+def contact_row(cell, y, x_from, x_to):
+    box(cell, "li", x_from, y - 0.085, x_to, y + 0.085)
 
 
 def label(cell, layer, text, x, y):
@@ -472,6 +510,117 @@ def choose_order(restarts=4, trials=20000):
 
 
 # ------------------------------------------------------------------------------
+# Divider gate buffer
+# ------------------------------------------------------------------------------
+def buffer_cell():
+    """Follower of vbd that drives the divider's common gate vdiv, drawn in
+    the divider block's coordinates. Returns the cell, the x where vbd and vbn
+    come in, their heights, and the vdiv bar's x."""
+    cell = gdstk.Cell("ramp_buffer_cell")
+    x_tail = BUFFER_X + 0.30
+    x_bias = x_tail + 0.45
+    x_left = x_bias + 0.275
+
+    # tail, two L = 2 fingers in each of twelve columns
+    columns, (vss_low, tail, vss_high), bars = grid(cell, x_left, Y_TAIL, 12, 0.42, [SOURCE_L] * 2)
+    right = columns[-1] + 0.21
+    x_vss = right + 0.30
+    for low, high in bars:
+        box(cell, "poly", x_bias - 0.165, low, right + 0.13, high)
+        poly_contact(cell, x_bias, (low + high) / 2)
+        mcon(cell, x_bias, (low + high) / 2, long_x=False)
+    y_vbn = sum(bars[1]) / 2
+    box(cell, "met1", x_bias - 0.13, sum(bars[0]) / 2, x_bias + 0.13, y_vbn)
+    contact_row(cell, tail, x_tail - 0.085, columns[-1] + 0.165)
+    for y in (vss_low, vss_high):
+        contact_row(cell, y, columns[0] - 0.165, x_vss + 0.085)
+        mcon(cell, x_vss, y, long_x=False)
+    column(cell, x_vss, vss_low, vss_high)
+    box(cell, "met1", x_vss - 0.13, vss_low - 0.145, x_vss + 0.13, Y_VSS + RAIL / 2)
+    box(cell, "nsdm", x_left - 0.125, Y_TAIL - 0.125, right + 0.125, vss_high + 0.145 + 0.125)
+
+    # Input pair, its bars A A B B B B A A bottom up, A under vbd and B under
+    # vdiv. Pairs of fingers share a drain row.
+    columns, rows, bars = grid(cell, x_left, Y_PAIR, 5, 0.42, [1.0] * len(PAIR_BARS))
+    right = columns[-1] + 0.21
+    x_out = right + 0.275
+    x_mir = x_out + 0.70
+    centres = [(low + high) / 2 for low, high in bars]
+    for (low, high), kind in zip(bars, PAIR_BARS):
+        x = x_bias if kind == "A" else x_out
+        box(cell, "poly", min(x - 0.165, x_left - 0.13), low, max(x + 0.165, right + 0.13), high)
+        poly_contact(cell, x, (low + high) / 2)
+        mcon(cell, x, (low + high) / 2, long_x=False)
+    for y in rows[0::2]:
+        contact_row(cell, y, x_tail - 0.085, columns[-1] + 0.165)
+    for y in (rows[1], rows[7]):
+        contact_row(cell, y, columns[0] - 0.165, x_mir + 0.085)
+    for y in (rows[3], rows[5]):
+        contact_row(cell, y, columns[0] - 0.165, x_out + 0.085)
+        mcon(cell, x_out, y, long_x=False)
+    column(cell, x_bias, centres[0], centres[1])
+    column(cell, x_bias, centres[6], centres[7])
+    column(cell, x_out, centres[2], centres[5])
+    box(cell, "met1", x_bias - 0.13, centres[0], x_bias + 0.13, centres[7])
+    box(cell, "met1", x_out - 0.13, centres[0] - TRACK / 2, x_out + 0.13, centres[5])
+    top = rows[-1] + 0.145
+    box(cell, "nsdm", x_left - 0.125, Y_PAIR - 0.125, right + 0.125, top + 0.125)
+
+    # The tail reaches row 0 through li alone, because vbd comes in over it.
+    column(cell, x_tail, rows[0], tail)
+    box(cell, "met1", x_tail - 0.13, rows[2] - 0.145, x_tail + 0.13, tail + 0.145)
+    for y in rows[2::2] + [tail]:
+        square(cell, "mcon", x_tail, y, 0.085)
+
+    # Mirror, its bars D M M D D M M D bottom up, all gated by mir. Its gate
+    # contacts stand 0.235 um off the p diffusion (licon.9 with psdm.5a),
+    # where the n side needs only 0.19 um.
+    p_left = x_mir + 0.32
+    columns, rows, bars = grid(cell, p_left, Y_PAIR, 4, MIRROR_W, [1.0] * 8)
+    p_right = columns[-1] + MIRROR_W / 2
+    x_vdd = p_right + 0.30
+    x_div = x_vdd + 0.45
+    start, end = columns[0] - 0.505, columns[-1] + 0.505
+    for low, high in bars:
+        box(cell, "poly", x_mir - 0.165, low, p_right + 0.13, high)
+        poly_contact(cell, x_mir, (low + high) / 2)
+    column(cell, x_mir, rows[0], rows[-1])
+    for y in rows[0::4]:
+        contact_row(cell, y, x_mir - 0.085, end)
+    for y in rows[1::2]:
+        contact_row(cell, y, start, x_vdd + 0.085)
+        mcon(cell, x_vdd, y, long_x=False)
+    for y in (rows[2], rows[6]):
+        contact_row(cell, y, start, x_div + 0.085)
+        mcon(cell, x_div, y, long_x=False)
+    box(cell, "psdm", p_left - 0.125, Y_PAIR - 0.125, p_right + 0.125, top + 0.125)
+    box(cell, "lvtn", p_left - 0.18, Y_PAIR - 0.18, p_right + 0.18, top + 0.18)
+
+    # well tap above the mirror, under the vdd drop
+    y_tap = top + 0.605
+    x_drop = snap((p_left + p_right) / 2)
+    box(cell, "tap", p_left + 0.125, y_tap - 0.205, p_right - 0.125, y_tap + 0.205)
+    box(cell, "nsdm", p_left, y_tap - 0.33, p_right, y_tap + 0.33)
+    box(cell, "nwell", p_left - 0.18, Y_PAIR - 0.18, p_right + 0.18, y_tap + 0.385)
+    contact_row(cell, y_tap, p_left + 0.125, p_right - 0.125)
+    for x in numpy.arange(p_left + 0.40, p_right - 0.3, 0.50):
+        square(cell, "licon", x, y_tap, 0.085)
+        square(cell, "mcon", x, y_tap, 0.085)
+    box(cell, "met1", p_left + 0.125, y_tap - RAIL / 2, x_vdd + 0.13, y_tap + RAIL / 2)
+    box(cell, "met1", x_vdd - 0.13, rows[1] - 0.145, x_vdd + 0.13, y_tap)
+
+    # vdd down on metal 3 from the fraction row's rail, over the tail
+    for y in (y_tap, Y_VDD):
+        input_via(cell, x_drop, y)
+    box(cell, "met3", x_drop - 0.15, y_tap, x_drop + 0.15, Y_VDD)
+
+    # vdiv from the B side to the mirror, under its lowest vdd contact
+    box(cell, "met1", x_out - 0.13, centres[0] - TRACK / 2, x_div + 0.13, centres[0] + TRACK / 2)
+    box(cell, "met1", x_div - 0.13, centres[0] - TRACK / 2, x_div + 0.13, rows[6] + 0.145)
+    return cell, x_bias, centres[0], y_vbn, x_div
+
+
+# ------------------------------------------------------------------------------
 # Divider
 # ------------------------------------------------------------------------------
 def divider_nets():
@@ -484,10 +633,13 @@ def divider_nets():
 
 def divider_block(library, first, drops):
     """Everything under the fraction row. first is the x of the first divider
-    column, and drops maps the x of each drop from the row to its net."""
-    cell = gdstk.Cell("ramp_divider")
+    column, and drops maps the x of each drop from the row to its net.
+    Returns the cell and, for the spines, where vbd and vbn come in."""
+    cell = gdstk.Cell("ramp_divider_row")
     device = divider_device()
-    library.add(cell, device)
+    buffer, x_bias, y_vbd, y_vbn, x_vdiv = buffer_cell()
+    library.add(cell, device, buffer)
+    cell.add(gdstk.Reference(buffer))
     nets = divider_nets()
     columns = [snap(first + PITCH * k) for k in range(128)]
     last = columns[-1]
@@ -521,9 +673,9 @@ def divider_block(library, first, drops):
         box(cell, "li", x + side * (reach + 0.085), y_source - 0.085, x - side * 0.17, y_drain + 0.085)
         column(cell, x, Y_TAP, y_source)
 
-    # vbd from the left end of the gate
+    # vdiv from the buffer to the left end of the gate
     mcon(cell, first - reach, y_mid, long_x=False)
-    box(cell, "met1", 0, y_mid - TRACK / 2, first - reach, y_mid + TRACK / 2)
+    box(cell, "met1", x_vdiv - 0.13, y_mid - TRACK / 2, first - reach, y_mid + TRACK / 2)
 
     # drains up to their tracks, and straight up to the row under a drop
     tracks = {"dump": Y_DUMP, "cs0": Y_CS[0], "cs1": Y_CS[1], "cs2": Y_CS[2]}
@@ -571,7 +723,7 @@ def divider_block(library, first, drops):
     box(cell, "met1", 0, Y_BIAS - TRACK / 2, sum(gates[8]) / 2 + 0.145, Y_BIAS + TRACK / 2)
 
     substrate_tap(cell, COLUMNS * WIDTH, Y_TAP)
-    return cell, y_mid
+    return cell, x_bias, y_vbd, y_vbn
 
 
 # ------------------------------------------------------------------------------
@@ -631,14 +783,15 @@ def array(library, order):
     drops = {snap(x + cs): f"cs{bit}" for bit, x in enumerate(cells)}
     drops.update({snap(origins[1] + X_DROP): "dump", snap(origins[5] + X_DROP): "dump"})
     first = snap(cells[0] + cs - PITCH * (63 - CENTROID[0][0]))
-    block, y_vbd = divider_block(library, first, drops)
+    block, x_bias, y_vbd, y_vbn = divider_block(library, first, drops)
     top.add(gdstk.Reference(block, (0, -HEIGHT)))
 
     # Spines at the sides. Bias and output straps stop at the last cell that
     # taps them and stay out of the dummy rows, to keep their capacitance down.
     # vss has a spine at each side, which cuts the IR drop along its rails to
-    # about a third. The rails, vbn and vbd reach the lower edge, and vbd
-    # takes the outp column under the fraction row.
+    # about a third. The rails, vbn and vbd reach the lower edge, vbd takes
+    # the outp column under the fraction row, and both feed the buffer from
+    # the left.
     units_end = (COLUMNS - 1) * WIDTH
     strap_top = (ROWS - 1) * HEIGHT
     units = [row * HEIGHT for row in range(1, ROWS - 1)]
@@ -646,22 +799,22 @@ def array(library, order):
     outp_end = cells[-1] + outp + 0.145
     outn_start = cells[0] + outn - 0.145
     spines = [
-        ("vbn",  -1.0,             STRAP, bottom, strap_top,
-         [(y + Y_VBN, units_end) for y in units] + [(-HEIGHT + Y_BIAS, 0)]),
+        ("vbn",  X_SPINE,          STRAP, bottom, strap_top,
+         [(y + Y_VBN, units_end) for y in units] + [(-HEIGHT + Y_BIAS, 0), (-HEIGHT + y_vbn, x_bias)]),
         ("vbc",  right_edge + 1.0, STRAP, HEIGHT + Y_VBC - 0.3, strap_top,
          [(y + Y_VBC, WIDTH) for y in units]),
-        ("vss",  -2.0,             RAIL,  bottom, ROWS * HEIGHT,
+        ("vss",  X_SPINE - 1.0,    RAIL,  bottom, ROWS * HEIGHT,
          [(y + Y_VSS, 0) for y in rails] + [(-HEIGHT + Y_TAP, 0)]),
         ("vdd",  right_edge + 2.0, RAIL,  bottom, ROWS * HEIGHT,
          [(y + Y_VDD, right_edge) for y in rails]),
-        ("outp", -3.0,             STRAP, -HEIGHT + Y_OUTP - 0.3, strap_top,
+        ("outp", X_SPINE - 2.0,    STRAP, -HEIGHT + Y_OUTP - 0.3, strap_top,
          [(y + Y_OUTP, units_end) for y in units] + [(-HEIGHT + Y_OUTP, outp_end)]),
         ("outn", right_edge + 3.0, STRAP, -HEIGHT + Y_OUTN - 0.3, strap_top,
          [(y + Y_OUTN, WIDTH) for y in units] + [(-HEIGHT + Y_OUTN, outn_start)]),
         ("vss",  right_edge + 4.0, RAIL,  bottom, ROWS * HEIGHT,
          [(y + Y_VSS, right_edge) for y in rails] + [(-HEIGHT + Y_TAP, right_edge)]),
-        ("vbd",  -3.0,             STRAP, bottom, -HEIGHT + y_vbd + 0.3,
-         [(-HEIGHT + y_vbd, 0)]),
+        ("vbd",  X_SPINE - 2.0,    STRAP, bottom, -HEIGHT + y_vbd + 0.3,
+         [(-HEIGHT + y_vbd, x_bias)]),
     ]
     for net, x, width, low, high, straps in spines:
         box(top, "met2", x - 0.3, low, x + 0.3, high)
