@@ -14,7 +14,7 @@ RUNS    ?= $(BUILD)/signoff/ramp
         trim-ss ring-clock model logic flow gmid clean
 
 CROSSINGS := ss_1v62_m40C_rlow,ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_m40C_rhigh,ff_1v98_85C_rhigh,sf_1v62_m40C,fs_1v62_m40C
-BLOCK_BENCHES := comparator shift_register bias array_inl
+BLOCK_BENCHES := comparator shift_register bias array_inl divider_buffer model
 HOT_CROSSINGS := ss_1v62_85C_rlow,ff_1v62_85C,ff_1v98_85C_rhigh
 
 # ------------------------------------------------------------------------------

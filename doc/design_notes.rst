@@ -106,6 +106,58 @@ onb has fallen through the second inverter's threshold, so both gates are low
 for a moment, whatever the sizes. The common source of a switching unit dipped
 by 200 mV to 410 mV over the corners (array_settle, schematic).
 
+
+1.13 Divider devices shorter than 16 um
+---------------------------------------
+
+The fraction divider's devices were tried at W = 0.42 um and L = 4, 8, 10, 12
+and 16 um, each at I_u / 16. In 40 draws of the kit's mismatch models at tt
+(a side deck of the bias and the schematic array, one seed a draw) the 1/2
+weight's sigma was 1.18, 1.06, 0.80, 0.72 and 0.64 % of a unit. The common
+scale of the eight sources gives 0.5 to 0.6 % of that, so the divider's own
+share fell from about 1 % at L = 4 um to 0.3 % at 16 um, much faster than
+the area alone would give. Shorter devices also run at a higher current
+density and sit lower on their gate line, so with the gate at vbc they lifted
+the sources' common drain xd by 70 mV at L = 8 um against 26 mV at 16 um
+(tt, operating point). L = 16 um runs at the unit cascode's current density.
+With the gate at vbc, xd still sat 26, 51 and 8 mV above the unit source's
+drain at tt, ss and ff, which raised the block's scale by 0.6, 1.3 and 0.2 %.
+The gate line now follows a tap of rcas 33 mV below vbc. xd then lies within
+-28 mV to +27 mV of the unit source's drain, and the block's scale within
+-0.7 % to +0.8 % of 7/8 of a unit, at tt, ss and ff and at sf, fs, ss and ff
+at 1.62 V and -40 C or 85 C and ff at 1.98 V and -40 C (schematic, operating
+point in a side deck with typical resistors).
+
+1.14 Divider gates charged from the bias
+----------------------------------------
+
+The first divider gate line came from the rcas tap through a 10 kOhm
+resistor. Its 5.6 pF of gates then took the whole base current for about
+0.7 us after the supply ramp, vbc and vbn sagged, and the units' current was
+still low under the first decisions of the search. The run bench at
+tt_1v80_27C delivered code 17 in place of 13 and a full scale 11.2 % above
+1.0 V, against the 7 % limit (``signoff sim``, schematic), and array_inl read
+0.30, 0.48 and 0.18 LSB at trim code 0 at tt, ss and ff, because its levels
+started on a bias still settling (extracted array). A follower in the
+fraction block now drives the line from the array's supply, with a tail of
+24 unit sources (41 uA), and the tap sees one gate. The line settles within
+1 mV 380 ns to 416 ns after the supply ramp starts, the units' current is not
+disturbed (within 0.11 % of its final value 400 ns after the ramp starts at
+tt, ss, ff and fs, side deck), and the search delivers codes 13, 8 and 20 again at tt, ss and ff
+with full scales of +4.21, +4.15 and +4.27 % (run bench, ``signoff sim``,
+schematic). The follower's phase margin is 78.7 to 83.0 degrees with the
+divider as its load (divider_buffer bench, schematic).
+
+1.15 Follower mirror out of headroom
+------------------------------------
+
+The follower first had a standard PMOS mirror. At ss, 1.62 V, -40 C the
+mirror's diode needed 1.25 V at 20 uA, its node sat 66 mV above the tail and
+the input device ran in triode, so the line sat 76 mV below vbd (43 mV with
+0.5 um devices). A low-Vt mirror leaves 0.45 V on the input device there, and
+the line lies within -11 mV to +9 mV of vbd at the three corners (schematic,
+operating point).
+
 2 Shift register and clock
 ==========================
 
@@ -1201,6 +1253,19 @@ levels and those codes fall on the widest fraction gap. The end-point fit
 then spreads the two missing widths along the whole estimate as a tilt of
 up to 0.4 ADC LSB, with the four-code ripple of the fraction gaps on top.
 Fraction cells at their exact weights would remove both.
+
+The fraction block is now a current divider (blocks/ramp_divider.spice):
+eight exact unit sources feed 128 equal devices, and the three steering
+pairs take 8, 4 and 2 of them (1.13 to 1.15). With nominal devices the
+weights lie within 0.017 % of a unit of 1/8, 1/4 and 1/2 at tt_1v80_27C, and
+the model's INL estimate error is 0.513 ADC LSB. Over the 40 samples the
+weights' sigma is 0.23, 0.38 and 0.79 % of a unit, the block's scale sigma is
+1.42 %, and the INL estimate error lies between 0.105 and 0.202 ADC LSB
+(model bench, ``signoff sim``, schematic). The two worst samples have scale
+errors of -3.99 % and -3.65 %, 2.8 and 2.6 sigma, and across the samples the
+error follows the scale error (correlation 0.70), as the independent
+calculation in the architecture's section 9 predicts (about 0.23 ADC
+LSB at 4 %).
 
 7.4 Agreement judged on operating points
 ----------------------------------------
