@@ -111,8 +111,11 @@ by 200 mV to 410 mV over the corners (array_settle, schematic).
 ---------------------------------------
 
 The fraction divider's devices were tried at W = 0.42 um and L = 4, 8, 10, 12
-and 16 um, each at I_u / 16. In 40 draws of the kit's mismatch models at tt
-(a side deck of the bias and the schematic array, one seed a draw) the 1/2
+and 16 um, each at I_u / 16, in side decks of the bias and the schematic
+array with the kit's binned ngspice library (libs.tech/ngspice), not the
+continuous models that signoff loads, so their figures compare with each
+other and not exactly with signoff's. In 40 draws of that library's mismatch
+models at tt (one seed a draw) the 1/2
 weight's sigma was 1.18, 1.06, 0.80, 0.72 and 0.64 % of a unit. The common
 scale of the eight sources gives 0.5 to 0.6 % of that, so the divider's own
 share fell from about 1 % at L = 4 um to 0.3 % at 16 um, much faster than
@@ -126,7 +129,9 @@ The gate line now follows a tap of rcas 33 mV below vbc. xd then lies within
 -28 mV to +27 mV of the unit source's drain, and the block's scale within
 -0.7 % to +0.8 % of 7/8 of a unit, at tt, ss and ff and at sf, fs, ss and ff
 at 1.62 V and -40 C or 85 C and ff at 1.98 V and -40 C (schematic, operating
-point in a side deck with typical resistors).
+point in the side deck with typical resistors). signoff's characterisation
+reads the block's scale within -0.21 % to +0.23 % at the crossings and
+within 0.1 % at tt (section 6 and the README).
 
 1.14 Divider gates charged from the bias
 ----------------------------------------
@@ -143,10 +148,21 @@ fraction block now drives the line from the array's supply, with a tail of
 24 unit sources (41 uA), and the tap sees one gate. The line settles within
 1 mV 380 ns to 416 ns after the supply ramp starts, the units' current is not
 disturbed (within 0.11 % of its final value 400 ns after the ramp starts at
-tt, ss, ff and fs, side deck), and the search delivers codes 13, 8 and 20 again at tt, ss and ff
+tt, ss, ff and fs, side deck with the binned library), and the search delivers codes 13, 8 and 20 again at tt, ss and ff
 with full scales of +4.21, +4.15 and +4.27 % (run bench, ``signoff sim``,
 schematic). The follower's phase margin is 78.7 to 83.0 degrees with the
 divider as its load (divider_buffer bench, schematic).
+
+The line still rises when the search takes its first decision, and the
+fraction current on OUTP moves between the bias bench's first two reads of
+the full scale (startup_error_pct, 400 ns and 500 ns). It reads -0.50, -0.83
+and -0.04 % at tt, ss and ff in the CI run of commit bdc59cd (extracted
+array), against -0.10 and -0.24 % at tt and ss before the divider (``signoff
+sim`` at commit 48abdd8, extracted array). That first decision, at code 16,
+has at least 2.6 % of margin at every corner and crossing (bias bench), and
+the search delivers the same codes as before. A tail of 48 unit sources gave
+-0.12 % in place of -0.20 % at ss on the schematic, but left the line 15 mV
+below vbd, so the tail stays at 24.
 
 1.15 Follower mirror out of headroom
 ------------------------------------
@@ -156,7 +172,9 @@ mirror's diode needed 1.25 V at 20 uA, its node sat 66 mV above the tail and
 the input device ran in triode, so the line sat 76 mV below vbd (43 mV with
 0.5 um devices). A low-Vt mirror leaves 0.45 V on the input device there, and
 the line lies within -11 mV to +9 mV of vbd at the three corners (schematic,
-operating point).
+operating point in the side deck with the binned library). The divider_buffer
+bench, with signoff's models, reads -11.0 mV to +9.2 mV at the three corners
+and -8.6 mV to +7.5 mV at the crossings.
 
 2 Shift register and clock
 ==========================
@@ -497,6 +515,13 @@ sample landed on the same code at the same full scale within 0.01 %, and the
 run with REFN = 0 V delivered code 8 at +4.17 % (trim bench, ``signoff sim``,
 extracted array).
 
+With the fraction divider drawn, the extracted netlist's devices changed, and
+with them each sample's draw. ``make trim-ss`` then landed the eight samples
+between +3.24 % and +4.73 % (codes 5 to 10, full scale at code 16 between
++15.4 % and +25.5 %), each on the code tried in the confirming decision, and
+the run with REFN = 0 V delivered code 8 at +4.17 % (trim bench, ``signoff
+sim``, extracted array).
+
 3.8 Open signal switches leaking
 --------------------------------
 
@@ -805,6 +830,11 @@ from the kernel's process accounting:
      - 52.0 min
      - 296 min
      - run 11.3, array_settle 14.3, agree 20.0
+   * - bdc59cd: as b5147d2, with the fraction divider, its follower and
+       the divider_buffer bench
+     - 20.1 min
+     - 109 min
+     - run 5.0, array_settle 4.9, agree 7.1
 
 In each, signoff started the benches in the order of the rows that use them,
 locked rows first, so agree started after the model's 41 runs (18.5, 20.7
@@ -820,7 +850,18 @@ b6a1e29, the best run measured. What the bench changes save holds at any
 setting: the 16 mismatch samples of the comparator bench take 11 transients
 instead of 55 (0.13 to 0.2 CPU minutes a run in the last two CI runs, against
 0.7 to 0.8 before). agree's settling beside its circuit run was withdrawn
-again (7.11). Both aims stay unmet in signoff/pending.
+again (7.11).
+
+The CI run of bdc59cd, with a larger circuit (the fraction divider and its
+follower) and the setting of b6a1e29, took 20.1 minutes and 109 CPU minutes,
+within both aims, and every bench stayed under half of its minutes. Its
+per-bench figures were read by polling each ngspice process's CPU time twice
+a second, since the process accounting of the earlier runs is not installed
+on this machine. The machine was evidently faster that day: the run bench at
+tt_1v80_27C took 5.0 CPU minutes against 11.3 in the run of b5147d2. The
+aims are met in that run and no longer stand in signoff/pending, but on the
+slower days recorded above the same CI took up to 54 minutes and 307 CPU
+minutes.
 
 ngspice starts two threads by default. In a test of six shift-register runs
 side by side with the faster build, two of them kept the second thread
@@ -1051,6 +1092,8 @@ read 0.041 LSB there, within its 0.05 LSB, but the later steps read 0.102 LSB
 sim``, extracted array). That crossing stands in signoff/pending. Standard-Vt
 signal switches gave 0.105 LSB there (comparator copy), so the comparator is
 not the cause.
+With the fraction divider drawn, array_settle read 0.102 LSB there again
+and level 0 0.045 LSB (``signoff sim``, extracted array).
 
 The comparator's threshold error referred to full scale in the search
 sequence (3.6) is given below with REFN = 0 V and 0.3 V, as the worst over
@@ -1184,7 +1227,9 @@ trim.
      - 0.91
 
 The extracted array's end-point INL (array_inl bench, worse trim end) is
-given below. It was run again after the switch driver was resized (5.4).
+given below. It was run again after the switch driver was resized (5.4), and
+again with the fraction divider drawn, when the bias bench above gave the
+same codes and headroom to the first decimal.
 
 .. list-table::
    :header-rows: 1
@@ -1192,19 +1237,71 @@ given below. It was run again after the switch driver was resized (5.4).
    * - Crossing
      - INL (LSB)
    * - ss, 1.62 V, -40 C, passives low
-     - 0.0028
+     - 0.0030
    * - ss, 1.62 V, 85 C, passives low
-     - 0.0024
+     - 0.0023
    * - ff, 1.62 V, 85 C
      - 0.0030
    * - ff, 1.98 V, -40 C, passives high
-     - 0.0078
-   * - ff, 1.98 V, 85 C, passives high
      - 0.0079
+   * - ff, 1.98 V, 85 C, passives high
+     - 0.0075
    * - sf, 1.62 V, -40 C
      - 0.0055
    * - fs, 1.62 V, -40 C
-     - 0.0044
+     - 0.0045
+
+The fraction divider's weights come from the model bench's characterisation
+(extracted array, nominal devices), and the divider's gate-line follower from
+the divider_buffer bench (schematic). The weights lie within 0.12 % of a unit
+of 1/8, 1/4 and 1/2 at every crossing, the follower's phase margin is at
+least 77.5 degrees, and its line settles within 1 mV by 419 ns after the
+supply ramp starts. The model's INL estimate error with nominal devices lies
+between 0.501 and 0.519 ADC LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Largest weight error (% of a unit)
+     - Block scale (%)
+     - Phase margin (degrees)
+     - Line start-up (ns)
+   * - ss, 1.62 V, -40 C, passives low
+     - 0.046
+     - +0.13
+     - 82.4
+     - 412
+   * - ss, 1.62 V, 85 C, passives low
+     - 0.041
+     - -0.03
+     - 83.0
+     - 419
+   * - ff, 1.62 V, 85 C
+     - 0.017
+     - +0.04
+     - 80.0
+     - 385
+   * - ff, 1.98 V, -40 C, passives high
+     - 0.044
+     - -0.06
+     - 77.5
+     - 383
+   * - ff, 1.98 V, 85 C, passives high
+     - 0.063
+     - -0.10
+     - 77.5
+     - 382
+   * - sf, 1.62 V, -40 C
+     - 0.120
+     - -0.21
+     - 81.3
+     - 406
+   * - fs, 1.62 V, -40 C
+     - 0.091
+     - +0.23
+     - 80.7
+     - 394
 
 7 Model and host
 ================

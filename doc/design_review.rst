@@ -85,8 +85,9 @@ from its schematic, unless they name another run.
      - Recounted; CI prints its wall time and the README records each bench's
        CPU time.
      - .ci/run wall time; README section 6
-     - Not met: 32.3 minutes on 8 cores in the CI run of commit a58d220,
-       against 41.7 before (case R3)
+     - Met: 20.1 minutes on 8 cores and 109 CPU minutes in the CI run of
+       commit bdc59cd; the same CI took up to 53.8 minutes on slower days
+       of the machine (case R3, design notes 4.5)
    * - 8
      - Dead time and gate delays put the output step about 5 ns after the
        falling edge at ss.
@@ -340,7 +341,8 @@ from its schematic. Other runs are schematic unless they say extracted.
 
 ``make refshort`` runs the trim bench at tt_1v80_27C with V(REFP) = V(REFN)
 = 0 V and nominal devices, with the extracted array and every other block from
-its schematic. It was run last with the final comparator (cases M1 and M3).
+its schematic. It was run with the final comparator (cases M1 and M3), and again with the
+fraction divider drawn, with the same result.
 Every decision reached the threshold, the confirming decision at code 0 did
 too, and the search ended at code 0 with range_fault high, 37 cycles after the
 reset release. The full scale of code 0, shown before trim_valid, was 0.814 V
@@ -461,8 +463,7 @@ and its status.
 
 The amendment of the plan (exact fractions, test modes and figures from the
 circuit in operation) was reviewed by one reviewer who had no part in it.
-Its findings keep their numbers with an A, and findings A12 and A13 concern
-the fraction divider, which is not built yet.
+Its findings keep their numbers with an A.
 
 .. list-table::
    :header-rows: 1
@@ -481,28 +482,47 @@ the fraction divider, which is not built yet.
      - agree has the run bench's 40-minute limit, and the CI budget is the
        user time of the whole .ci/run.
      - agree at every corner; the user time of .ci/run
-     - Open: agree took 10.4 to 12.4 CPU minutes a corner in the CI runs
-       of commits 8cc4313 and b6a1e29, under half of its 40 minutes, and
-       19.9 to 21.0 and 20.0 to 20.6 in those of 17499e1 and b5147d2, over
-       it, on the same machine running slower. Those CI runs took 235, 187,
-       307 and 296 CPU minutes, above the 180 of the budget (design notes,
-       4.5, and signoff/pending)
+     - Met: agree took 7.1 to 7.5 CPU minutes a corner in the CI run of
+       commit bdc59cd, which took 20.1 minutes and 109 CPU minutes in all.
+       On slower days of the same machine agree took 19.9 to 21.0 and 20.0
+       to 20.6 CPU minutes in the CI runs of commits 17499e1 and b5147d2,
+       over half of its 40, and those runs took 307 and 296 CPU minutes
+       (design notes, 4.5)
    * - A12
      - The divider's gates on vbc would slow its recovery after a
        full-scale step, and a divider gate at the cascode's voltage would
        raise the block's scale.
      - Fails array_settling at ff
-     - The divider gets a gate line of its own, off vbc.
-     - array_settle at every corner with the new block; the
-       characterisation prints the weights
-     - Open: the fraction divider is not built yet
+     - The divider's gates sit on a line of their own, driven by a follower
+       in the fraction block from a tap of rcas 33 mV below vbc, so that
+       vbc carries none of their 5.6 pF and the sources' common drain sits
+       within 30 mV of the unit source's drain (design notes, 1.13 to
+       1.15). A line charged from the bias itself starved the units under
+       the search's first decisions (design notes, 1.14), so the follower
+       has a supply current of its own.
+     - array_settle at every corner with the new block, extracted; the
+       divider_buffer bench (phase margin and start-up) at every corner;
+       agree prints the weights at every corner
+     - Fixed: array_settling 0.071, 0.087 and 0.054 LSB and level 0 0.021, 0.022 and 0.025 LSB at tt,
+       ss and ff, the follower's phase margin 78.7 to 83.0 degrees and its
+       start-up 380 to 416 ns, and the largest weight error 0.073 % of a unit
+       (CI run of commit bdc59cd); array_settle at the crossing ff, 1.98 V,
+       85 C with high passives reads 0.102 LSB as before (design notes, 6)
    * - A13
      - A one-unit source at four times the unit's area cannot be built from
        the unit's W and L, and other geometries measured 11 % to 15 % off.
      - Misses the fraction budget
-     - N exact unit copies with mult feed 16 N divider devices.
-     - fraction-weight rows, nominal at every corner and over 40 samples
-     - Open: the fraction divider is not built yet
+     - Eight exact unit sources, written with m = 8 beside mult = 8, feed
+       128 divider devices of 0.42/16 um, 8, 4 and 2 of them to the three
+       cells and the other 114 to a dump held at the half cell's common
+       source.
+     - the project's rows fraction_weights (agree, every corner) and
+       fraction_half_sigma, fraction_quarter_sigma, fraction_eighth_sigma
+       and fraction_scale_sigma (model, 40 samples)
+     - Fixed: weights within 0.073 % of a unit at tt, ss and ff and within
+       0.12 % at the crossings (model bench, ``make crossings``), sigmas of
+       0.24, 0.47 and 0.87 % of a unit and a scale sigma of 1.68 % (CI run of
+       commit bdc59cd, extracted array)
    * - A14
      - The search has three spare cycles, so a timing remedy fails
        trim_cycles, and a 10 mV systematic comparator error with the 1.1 %
