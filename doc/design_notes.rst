@@ -835,6 +835,10 @@ from the kernel's process accounting:
      - 20.1 min
      - 109 min
      - run 5.0, array_settle 4.9, agree 7.1
+   * - bde4c71: documents only after bdc59cd, same figures
+     - 18.8 min
+     - 103 min
+     - run 5.1, array_settle 4.8, agree 6.4
 
 In each, signoff started the benches in the order of the rows that use them,
 locked rows first, so agree started after the model's 41 runs (18.5, 20.7
