@@ -70,9 +70,6 @@ meas ac dc_gain_db find loop_db at=1
 meas ac unity_hz when loop_db = 0
 meas ac phase_deg find loop_deg when loop_db = 0
 let margin = 180 + phase_deg
-let unity = unity_hz / 1e6
-echo "dc_gain_db = $&dc_gain_db"
-echo "unity_mhz = $&unity"
 echo "phase_margin_deg = $&margin"
 .endc
 

@@ -1361,8 +1361,11 @@ pairs take 8, 4 and 2 of them (1.13 to 1.15). With nominal devices the
 weights lie within 0.017 % of a unit of 1/8, 1/4 and 1/2 at tt_1v80_27C, and
 the model's INL estimate error is 0.513 ADC LSB. Over the 40 samples the
 weights' sigma is 0.23, 0.38 and 0.79 % of a unit, the block's scale sigma is
-1.42 %, and the INL estimate error lies between 0.105 and 0.202 ADC LSB
-(model bench, ``signoff sim``, schematic). The two worst samples have scale
+1.43 %, and the INL estimate error lies between 0.105 and 0.202 ADC LSB
+(model bench, ``signoff sim``, schematic, run again after the dump follower
+and the follower's tail got mult beside m, which moved the scale sigma from
+1.42 % and nothing else at this precision). The CI figures, on the extracted
+array, are in the README. The two worst samples have scale
 errors of -3.99 % and -3.65 %, 2.8 and 2.6 sigma, and across the samples the
 error follows the scale error (correlation 0.70), as the independent
 calculation in the architecture's section 9 predicts (about 0.23 ADC
