@@ -137,8 +137,9 @@ within 0.1 % at tt (section 6 and the README).
 ----------------------------------------
 
 The first divider gate line came from the rcas tap through a 10 kOhm
-resistor. Its 5.6 pF of gates then took the whole base current for about
-0.7 us after the supply ramp, vbc and vbn sagged, and the units' current was
+resistor. Its gates, about 5.6 pF by their charging time, then took the whole
+base current for about 0.7 us after the supply ramp (side deck with the
+binned library), vbc and vbn sagged, and the units' current was
 still low under the first decisions of the search. The run bench at
 tt_1v80_27C delivered code 17 in place of 13 and a full scale 11.2 % above
 1.0 V, against the 7 % limit (``signoff sim``, schematic), and array_inl read

@@ -121,7 +121,7 @@ The comparator is not trimmed. Its threshold error referred to full scale, taken
 
 The unit array is drawn by layout/ramp_array.py with gdstk and built by `make layout`. Sixty-four units sit on a 10.92 um by 8.24 um pitch inside a ring of 36 dummies. Below the ring, one row holds the three fraction cells' drivers and steering pairs between the two halves of the dump follower, and under it lies the fraction divider: 128 upright devices of 0.42/16 um at a 0.69 um pitch under one common gate, with a dummy at each end, and the eight source devices in a strip beneath them. The 8, 4 and 2 devices of the three cells sit in the middle of the divider in a common-centroid order with dump devices between them, and each steering pair's common source drops straight into a drain of its own group. The gate line's follower lies left of the divider, with its input pair and its low-Vt mirror each interleaved about a common centroid. The order that maps ring position to array site is chosen from the largest end-point INL over all 64 rotations of the cyclic sequence under a gradient of 1 LSB a pitch in x and in y. The order drawn gives 4.50 LSB, against 64.00 LSB for row-major and for snake order, whose gradients turn periodic along the sequence. vbn and vbc run between grounded met1 shields under a grounded met2 plate, each unit's driver, switches and common source lie under a met2 plate tied to VDD, and every on input has its own met3 track to the edge.
 
-The drawn array covers 13,413 um2 (119.5 um by 112.2 um). It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (signoff/array.toml, CI run of commit bdc59cd). The loads, the bias, the ring, the clock and the comparator are not drawn yet. Their area is estimated at about 6,000 um2, by counting their devices at the unit array's density of about 4.6 um2 a device and adding the comparator's six MIM plates (about 620 um2), so the IP should fit in about 19,500 um2 once drawn. This is a hand estimate, not a drawing. The VSS drop along the unit rows' rails is estimated by hand at about 0.1 mV at 137 uA (met1 at 0.125 Ohm a square, rails only), under the 0.3 mV that the linearity budget allows. The divider's 13.6 uA and the follower's 41 uA return through the rails below the ring and the side spines, not along the unit rows.
+The drawn array covers 13,413 um2 (119.5 um by 112.2 um). It passes DRC in the kit's KLayout deck and Magic's rules and matches its schematic in LVS (signoff/array.toml, CI run of commit bdc59cd). The loads, the bias, the ring, the clock and the comparator are not drawn yet. Their area is estimated at about 6,000 um2, by counting their devices at the unit array's density of about 4.6 um2 a device and adding the comparator's six MIM plates (about 620 um2), so the IP should fit in about 19,500 um2 once drawn. This is a hand estimate, not a drawing. The VSS drop along the unit rows' rails is estimated by hand at about 0.1 mV at 137 uA (met1 at 0.125 Ohm a square, rails only), under the 0.3 mV that the linearity budget allows. The divider's 13.6 uA and the follower's 41 uA (schematic operating point at tt_1v80_27C) return through the rails below the ring and the side spines, not along the unit rows.
 
 ![Drawn array](doc/ramp_array.png)
 
