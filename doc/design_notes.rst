@@ -840,6 +840,11 @@ from the kernel's process accounting:
      - 18.8 min
      - 103 min
      - run 5.1, array_settle 4.8, agree 6.4
+   * - e5abf4f: mult beside m on the dump follower and the follower's
+       tail, same figures
+     - 19.5 min
+     - 103 min
+     - run 4.9 to 5.1, array_settle 5.1 to 5.3, agree 6.3 to 6.7
 
 In each, signoff started the benches in the order of the rows that use them,
 locked rows first, so agree started after the model's 41 runs (18.5, 20.7

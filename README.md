@@ -248,7 +248,7 @@ The four planted faults are caught in the CI run of commit bdc59cd: unit 37 draw
 
 Before the corners were closed, each block's shortest bench was run at seven crossings of the specification's ranges (`make crossings`): ss at 1.62 V and -40 C with low passives, ss at 1.62 V and 85 C with low passives, ff at 1.62 V and 85 C, ff at 1.98 V and -40 C with high passives, ff at 1.98 V and 85 C with high passives, and sf and fs at 1.62 V and -40 C. Every block met its rows there. With the fraction divider drawn, bias, array_inl, divider_buffer and the model bench's characterisation were run there again, and met their rows; the fraction weights lie within 0.12 % of a unit at every crossing. array_settle, which is not among those benches, was run at the crossing ff, 1.98 V, 85 C with high passives, where the loads' time constant is longest, and read 0.102 LSB against the 0.1 LSB of array_settling, before the divider and with it, so that crossing stands in signoff/pending. doc/design_notes.rst, section 6, gives each figure with its run.
 
-The CI run of commit bdc59cd, the last of the code, took 1,206 s of wall time on 8 cores (20.1 minutes) and 109 CPU minutes (the user time of the whole .ci/run, /usr/bin/time) in a fresh clone with an empty HOME, within the aims of 30 minutes and 180 CPU minutes. The CI run of commit bde4c71, which changed only the documents, took 18.8 minutes and 103 CPU minutes and gave the same figures. In the run of bdc59cd, signoff/ramp.toml took 1,062 s in its spec check and 116 s in its faults check, which runs after it, with 6 cores, and signoff/array.toml ran beside it on 2. The same CI, with a smaller circuit and the same sharing of the cores, took 34.3 minutes and 187 CPU minutes at commit b6a1e29 and 52.0 minutes and 296 CPU minutes at commit b5147d2, on this machine on slower days. Its own speed varies: one day the model bench's characterisation deck (one sample at tt_1v80_27C, extracted array, stock ngspice) took 38.2 s alone, 29.5 s two hours before and 25.1 s four minutes later (design notes, 4.5). CI runs the stock build of ngspice, which took 520 s of user time on the run bench at tt_1v80_27C beside one other run on such a day, against 115 s alone for the faster build that this machine's working shell runs, so times from a working shell do not carry over.
+The CI run of commit bdc59cd, the last of the code, took 1,206 s of wall time on 8 cores (20.1 minutes) and 109 CPU minutes (the user time of the whole .ci/run, /usr/bin/time) in a fresh clone with an empty HOME, within the aims of 30 minutes and 180 CPU minutes. The CI run of commit bde4c71, which changed only the documents, took 18.8 minutes and 103 CPU minutes, and that of e5abf4f, with mult beside m on the dump follower and the follower's tail, 19.5 minutes and 103 CPU minutes, every bench under half of its minutes; both gave the same figures. In the run of bdc59cd, signoff/ramp.toml took 1,062 s in its spec check and 116 s in its faults check, which runs after it, with 6 cores, and signoff/array.toml ran beside it on 2. The same CI, with a smaller circuit and the same sharing of the cores, took 34.3 minutes and 187 CPU minutes at commit b6a1e29 and 52.0 minutes and 296 CPU minutes at commit b5147d2, on this machine on slower days. Its own speed varies: one day the model bench's characterisation deck (one sample at tt_1v80_27C, extracted array, stock ngspice) took 38.2 s alone, 29.5 s two hours before and 25.1 s four minutes later (design notes, 4.5). CI runs the stock build of ngspice, which took 520 s of user time on the run bench at tt_1v80_27C beside one other run on such a day, against 115 s alone for the faster build that this machine's working shell runs, so times from a working shell do not carry over.
 
 The table below gives each bench's CPU time in the run of bdc59cd. It was read by polling the user and system time of every ngspice process twice a second and matching each process to its run folder by its working directory, so a run shorter than half a second can be missed (the divider_buffer runs take about a second). Every bench stayed under half of its minutes (run and agree 40, array_settle 30, shift_register 20, model 10, the others 30). The flow's stages took 85 s of wall time by its own log. The polled processes add up to 108 CPU minutes, against the 109 of the whole run.
 
