@@ -844,7 +844,7 @@ from the kernel's process accounting:
        tail, same figures
      - 19.5 min
      - 103 min
-     - run 4.9 to 5.1, array_settle 5.1 to 5.3, agree 6.3 to 6.7
+     - run 5.1, array_settle 5.2, agree 6.3
 
 In each, signoff started the benches in the order of the rows that use them,
 locked rows first, so agree started after the model's 41 runs (18.5, 20.7
